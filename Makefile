@@ -1,0 +1,37 @@
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+.PHONY: all netlists logic test ramp signoff clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(dir $@) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+logic: build/logic/adc_logic.vvp build/logic/logic_tb.vvp
+
+build/logic/adc_logic.vvp: rtl/adc_logic.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+build/logic/logic_tb.vvp: rtl/adc_logic.sv benches/logic_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+test: all
+	python3 -m pytest -q tests
+
+ramp: all
+	signoff sim signoff/adc.toml ramp --corner tt
+
+signoff: all
+	signoff run signoff/adc.toml
+
+clean:
+	rm -rf build

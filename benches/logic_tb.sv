@@ -1,0 +1,110 @@
+// Self-checking testbench of the ADC logic: reset, phase timing, select and correction.
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic [6:0]  thc = '0;
+    logic [30:0] thf = '0;
+    logic        track, strc, amp, strf, dvalid;
+    logic [7:0]  sel;
+    logic [6:0]  d;
+
+    int failures = 0;
+    int unknown_outputs = 0;
+    int checks = 0;
+
+    adc_logic dut (.*);
+
+    always #12.5 clk = ~clk;
+
+    // EXPECTED CODE
+    function automatic int expected_code(input logic [6:0] coarse, input logic [30:0] fine);
+        int code;
+        code = 16 * $countones(coarse) + $countones(fine) - 8;
+        return code < 0 ? 0 : (code > 127 ? 127 : code);
+    endfunction
+
+    task automatic check(input bit condition, input string what);
+        checks++;
+        if (!condition) begin
+            failures++;
+            $display("FAIL at %0t ns: %s", $time, what);
+        end
+    endtask
+
+    task automatic count_unknown(input string when);
+        logic [19:0] all_outputs;
+        all_outputs = {track, strc, amp, strf, sel, d, dvalid};
+        for (int i = 0; i < 20; i++)
+            if (all_outputs[i] !== 1'b0 && all_outputs[i] !== 1'b1) begin
+                unknown_outputs++;
+                $display("UNKNOWN output bit %0d %s", i, when);
+            end
+    endtask
+
+    // One conversion, called 1 ns after its rise 0: thermometers appear as the comparators would give them.
+    task automatic convert(input logic [6:0] coarse, input logic [30:0] fine);
+        int code;
+        code = expected_code(coarse, fine);
+        check(track && !amp && !strc && sel == 0, "TRACK alone after rise 0");
+        #20;
+        thc = coarse;
+        #5 check(!track && strc && !amp, "STRC after rise 1");
+        #12.5 check(amp && $onehot(sel) && sel == (8'd1 << $countones(coarse)), "one-hot SEL with AMP at fall 1");
+        thc = ~coarse;                 // the coarse flash is back on its taps
+        #50 check(amp && strf && sel == (8'd1 << $countones(coarse)), "STRF at fall 3 while AMP holds");
+        thf = fine;
+        #12.5 check(d == 7'(code) && dvalid, $sformatf("D = %0d for j = %0d F = %0d, got %0d", code, $countones(coarse), $countones(fine), d));
+        check(!amp && sel == 0 && track, "AMP and SEL low, TRACK high after rise 0");
+    endtask
+
+    initial begin
+        // RESET
+        repeat (6) @(posedge clk);
+        #1 count_unknown("in reset");
+        check(!track && !amp && !strc && !strf && sel == 0 && d == 0 && !dvalid, "outputs low in reset");
+        @(negedge clk);
+        rst_n = 1'b1;
+
+        // align to rise 0 of the first conversion
+        wait (track === 1'b1);
+        #1 count_unknown("after reset");
+
+        // KNOWN THERMOMETERS
+        convert(7'b0000000, 31'h0000_0000);                 // clips to 0
+        convert(7'b0000000, 31'h0000_00ff);                 // j 0 F 8 -> 0
+        convert(7'b0000000, 31'h0000_01ff);                 // j 0 F 9 -> 1
+        convert(7'b0000111, 31'h0000_7fff);                 // j 3 F 15 -> 55
+        convert(7'b0001111, 31'h0000_ffff);                 // j 4 F 16 -> 72
+        convert(7'b1111111, 31'h7fff_ffff);                 // clips to 127
+        convert(7'b1111111, 31'h007f_ffff);                 // j 7 F 23 -> 127
+        convert(7'b1111111, 31'h003f_ffff);                 // j 7 F 22 -> 126
+
+        // BUBBLED THERMOMETERS
+        convert(7'b0001011, 31'h0000_ffff);                 // j 3 despite the bubble
+        convert(7'b0101111, 31'h0000_f7ff);                 // j 5, F 15
+        convert(7'b0000100, 31'h0000_3fdf);                 // j 1, F 13
+
+        // RESET DURING A CONVERSION
+        #30 rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        #1 count_unknown("in a second reset");
+        check(!track && !amp && sel == 0 && !dvalid, "second reset clears the outputs");
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+    initial begin
+        #20000;
+        $display("FAIL: time-out");
+        $display("failures = %0d", failures + 1);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

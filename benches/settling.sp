@@ -1,0 +1,172 @@
+* residue path settling with the fine flash as load
+.include "../spice/residue_path.spice"
+
+.param period=100n
+.param tclk={period/4}
+.param warmup=3
+.param tstop={(warmup + 4)*period}
+
+* SUPPLY, REFERENCES AND BIAS
+vdd vdd 0 {vdd}
+vrefp vrefp_src 0 {vrefp}
+vrefn vrefn_src 0 {vrefn}
+vcm vcm_src 0 {vcm}
+rrefp vrefp_src vrefp 20
+rrefn vrefn_src vrefn 20
+rcm vcm_src vcm 20
+ibias 0 ibias 20u
+rbias ibias 0 1meg
+cbias ibias 0 0.2p
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 ladder
+xbias ibias vbn vcmi vdd 0 vbp vcp vcn vbn_ota vbcm bias
+
+* PHASES
+* The logic's phases come from sources with its timing, through the real phase driver.
+vtrack track 0 pulse(0 {vdd} 0 200p 200p {tclk - 200p} {period})
+vstrc strc 0 pulse(0 {vdd} {tclk} 200p 200p {3*tclk - 200p} {period})
+vamp amp 0 pulse(0 {vdd} {1.5*tclk} 200p 200p {2.5*tclk - 200p} {period})
+vstrf strf 0 pulse(0 {vdd} {3.5*tclk} 200p 200p {tclk - 200p} {period})
+xphase track strc amp strf ph1 ph1b ph1e ph1eb ampr amprb amps ampsb pa pab pt ptb strco strfo vdd 0 phase_driver
+
+* SELECT
+* Range 3 for the warm-up and both full-scale residues, then ranges 0 and 7.
+vsel3 selin3 0 pwl(0 0 {1.5*tclk} 0 {1.5*tclk + 0.2n} {vdd} {(warmup + 2)*period} {vdd} {(warmup + 2)*period + 0.2n} 0)
+vsel0 selin0 0 pwl(0 0 {(warmup + 2)*period + 1.5*tclk} 0 {(warmup + 2)*period + 1.5*tclk + 0.2n} {vdd} {(warmup + 3)*period} {vdd} {(warmup + 3)*period + 0.2n} 0)
+vsel7 selin7 0 pwl(0 0 {(warmup + 3)*period + 1.5*tclk} 0 {(warmup + 3)*period + 1.5*tclk + 0.2n} {vdd})
+vsel1 selin1 0 0
+vsel2 selin2 0 0
+vsel4 selin4 0 0
+vsel5 selin5 0 0
+vsel6 selin6 0 0
+
+* INPUT
+* Residues of +500 mV and -500 mV in range 3, then -140 mV in range 0 and +140 mV in range 7.
+* Each level changes in mid-AMP, while the bus is off the input.
+.param tw={warmup*period}
+vdiff vdiff 0 pwl(0 -0.075 {tw - period/2} -0.075 {tw - period/2 + 1n} 0.05 {tw + period/2} 0.05 {tw + period/2 + 1n} -0.2
++ {tw + 1.5*period} -0.2 {tw + 1.5*period + 1n} -0.56 {tw + 2.5*period} -0.56 {tw + 2.5*period + 1n} 0.56)
+binp vinp_src 0 v={vcm} + v(vdiff)/2
+binn vinn_src 0 v={vcm} - v(vdiff)/2
+rinp vinp_src vinp 100
+rinn vinn_src vinn 100
+xbootp vinp busp ph1 ph1b vdd 0 bootstrap
+xbootn vinn busn ph1 ph1b vdd 0 bootstrap
+
+* RESIDUE PATH
+xres busp busn t2 t6 t10 t14 t18 t22 t26 t30 vcmi vcm ph1e ph1eb ph1 ph1b ampr amprb amps ampsb
++ selin0 selin1 selin2 selin3 selin4 selin5 selin6 selin7 resp resn vbp vcp vcn vbn_ota vbcm vdd 0 residue_path
+
+* FINE FLASH LOAD
+xf1 resp resn t1 t31 pt ptb pa pab strfo f1 vbn vdd 0 comparator
+xf2 resp resn t2 t30 pt ptb pa pab strfo f2 vbn vdd 0 comparator
+xf3 resp resn t3 t29 pt ptb pa pab strfo f3 vbn vdd 0 comparator
+xf4 resp resn t4 t28 pt ptb pa pab strfo f4 vbn vdd 0 comparator
+xf5 resp resn t5 t27 pt ptb pa pab strfo f5 vbn vdd 0 comparator
+xf6 resp resn t6 t26 pt ptb pa pab strfo f6 vbn vdd 0 comparator
+xf7 resp resn t7 t25 pt ptb pa pab strfo f7 vbn vdd 0 comparator
+xf8 resp resn t8 t24 pt ptb pa pab strfo f8 vbn vdd 0 comparator
+xf9 resp resn t9 t23 pt ptb pa pab strfo f9 vbn vdd 0 comparator
+xf10 resp resn t10 t22 pt ptb pa pab strfo f10 vbn vdd 0 comparator
+xf11 resp resn t11 t21 pt ptb pa pab strfo f11 vbn vdd 0 comparator
+xf12 resp resn t12 t20 pt ptb pa pab strfo f12 vbn vdd 0 comparator
+xf13 resp resn t13 t19 pt ptb pa pab strfo f13 vbn vdd 0 comparator
+xf14 resp resn t14 t18 pt ptb pa pab strfo f14 vbn vdd 0 comparator
+xf15 resp resn t15 t17 pt ptb pa pab strfo f15 vbn vdd 0 comparator
+xf16 resp resn t16 t16 pt ptb pa pab strfo f16 vbn vdd 0 comparator
+xf17 resp resn t17 t15 pt ptb pa pab strfo f17 vbn vdd 0 comparator
+xf18 resp resn t18 t14 pt ptb pa pab strfo f18 vbn vdd 0 comparator
+xf19 resp resn t19 t13 pt ptb pa pab strfo f19 vbn vdd 0 comparator
+xf20 resp resn t20 t12 pt ptb pa pab strfo f20 vbn vdd 0 comparator
+xf21 resp resn t21 t11 pt ptb pa pab strfo f21 vbn vdd 0 comparator
+xf22 resp resn t22 t10 pt ptb pa pab strfo f22 vbn vdd 0 comparator
+xf23 resp resn t23 t9 pt ptb pa pab strfo f23 vbn vdd 0 comparator
+xf24 resp resn t24 t8 pt ptb pa pab strfo f24 vbn vdd 0 comparator
+xf25 resp resn t25 t7 pt ptb pa pab strfo f25 vbn vdd 0 comparator
+xf26 resp resn t26 t6 pt ptb pa pab strfo f26 vbn vdd 0 comparator
+xf27 resp resn t27 t5 pt ptb pa pab strfo f27 vbn vdd 0 comparator
+xf28 resp resn t28 t4 pt ptb pa pab strfo f28 vbn vdd 0 comparator
+xf29 resp resn t29 t3 pt ptb pa pab strfo f29 vbn vdd 0 comparator
+xf30 resp resn t30 t2 pt ptb pa pab strfo f30 vbn vdd 0 comparator
+xf31 resp resn t31 t1 pt ptb pa pab strfo f31 vbn vdd 0 comparator
+* outputs into the logic's inputs and their wire
+cf1 f1 0 20f
+cf2 f2 0 20f
+cf3 f3 0 20f
+cf4 f4 0 20f
+cf5 f5 0 20f
+cf6 f6 0 20f
+cf7 f7 0 20f
+cf8 f8 0 20f
+cf9 f9 0 20f
+cf10 f10 0 20f
+cf11 f11 0 20f
+cf12 f12 0 20f
+cf13 f13 0 20f
+cf14 f14 0 20f
+cf15 f15 0 20f
+cf16 f16 0 20f
+cf17 f17 0 20f
+cf18 f18 0 20f
+cf19 f19 0 20f
+cf20 f20 0 20f
+cf21 f21 0 20f
+cf22 f22 0 20f
+cf23 f23 0 20f
+cf24 f24 0 20f
+cf25 f25 0 20f
+cf26 f26 0 20f
+cf27 f27 0 20f
+cf28 f28 0 20f
+cf29 f29 0 20f
+cf30 f30 0 20f
+cf31 f31 0 20f
+cwpa pa 0 50f
+cwpab pab 0 50f
+cwpt pt 0 50f
+cwptb ptb 0 50f
+cwstrf strfo 0 50f
+
+.csparam tstop={tstop}
+
+.control
+set num_threads=1
+save resp resn amps ph1e t2 t30 t14 t18 vinp vinn busp busn
+tran 0.1n $&tstop
+let res = v(resp) - v(resn)
+let vin = v(vinp) - v(vinn)
+
+* residue select, 40 ns later, and the end of AMP for each of the four conversions
+meas tran tselp when v(amps)=0.9 rise=4
+meas tran tseln when v(amps)=0.9 rise=5
+meas tran tsel0 when v(amps)=0.9 rise=6
+meas tran tsel7 when v(amps)=0.9 rise=7
+meas tran tsampp when v(ph1e)=0.9 fall=4
+meas tran tsampn when v(ph1e)=0.9 fall=5
+meas tran tsamp0 when v(ph1e)=0.9 fall=6
+meas tran tsamp7 when v(ph1e)=0.9 fall=7
+let t40p = tselp + 40n
+let t40n = tseln + 40n
+let tendp = tselp + 58n
+let tendn = tseln + 58n
+let tend0 = tsel0 + 58n
+let tend7 = tsel7 + 58n
+meas tran res40p find res at=$&t40p
+meas tran res40n find res at=$&t40n
+meas tran residue_pos_v find res at=$&tendp
+meas tran residue_neg_v find res at=$&tendn
+meas tran residue_r0_v find res at=$&tend0
+meas tran residue_r7_v find res at=$&tend7
+meas tran vin0 find vin at=$&tsamp0
+meas tran vin7 find vin at=$&tsamp7
+let tap_r0 = v(t2) - v(t30)
+meas tran tap0 find tap_r0 at=$&tsamp0
+let tap_r7 = v(t30) - v(t2)
+meas tran tap7 find tap_r7 at=$&tsamp7
+let error_mv = 1e3*max(abs(res40p - residue_pos_v), abs(res40n - residue_neg_v))
+let residue_error_r0_lsb = (residue_r0_v - 4*(vin0 - tap0))/(4*9.375m)
+let residue_error_r7_lsb = (residue_r7_v - 4*(vin7 - tap7))/(4*9.375m)
+echo "error_mv = $&error_mv"
+echo "residue_error_r0_lsb = $&residue_error_r0_lsb"
+echo "residue_error_r7_lsb = $&residue_error_r7_lsb"
+.endc
+.end

@@ -1,0 +1,62 @@
+Design notes
+============
+
+Each entry is a failure met while building the first circuit: what failed, its cause and the fix.
+
+Logic and co-simulation
+-----------------------
+
+- **Garbled logic inputs in ngspice.** A wrapper with one 40-bit input vector read wrong bits
+  (THF[0] lagged, a spare bit toggled with the clock). Icarus's shim in ngspice keeps the state of a
+  port in one 32-bit word, so a wider port is corrupted. The logic's own ports are used instead,
+  since none is wider than 31 bits, and the deck lists their bits MSB first in declaration order.
+- **AMP and STRF pulsed once after reset.** The falling-edge registers sampled the reset value of
+  the phase count at the first falling edge after reset. Both now also need STRC, which is low until
+  the first conversion has tracked.
+- **Whole-converter runs twice as long as needed.** ngspice sets ``trtol`` to 1 where XSPICE devices
+  are present, which doubled the time points. ``xtrtol=7`` in the project's options restores the
+  usual truncation tolerance.
+- **Analyses ran after the control block.** In batch mode ngspice runs a netlist ``.tran`` after
+  ``.control`` has finished, so the post-processing found no vectors, and with a ``run`` it simulated
+  twice. The decks run ``tran`` inside ``.control`` and take its stop time through ``.csparam``.
+
+Phase driver
+------------
+
+- **Comparator phases overlapped.** With 250 fF on each comparator phase line the edges took 0.9 ns,
+  and PT and PA crossed mid-rail only 0.3 ns apart. The AMP delay chain was lengthened (L = 0.9 um)
+  to give 1.2 ns between them.
+
+Residue amplifier and bias
+--------------------------
+
+- **PMOS input pair without headroom.** pfet_01v8 has a threshold near 1 V, so a pair biased from
+  VCMI = 0.55 V could not conduct. The pair and the PMOS cascodes use pfet_01v8_lvt.
+- **Input-pair cascode at the corners.** A cascode on the input pair with its gate on VSS raised the
+  gain but needed VCMI above 0.6 V, so the pair went into triode at ss_cold and ff_hot. It was removed,
+  and the gain recovered with L = 2 sinks, L = 1 cascodes and loads, and a wider pair.
+- **VCMI over corners.** A replica referred to VDD gave 0.29 V at ss, and a low-Vt replica gave
+  0.71 V at ss_cold, which pushed the tail into triode. VCMI now comes from 40 uA into a res_high_po
+  and spans 0.49 to 0.59 V over corners.
+- **CMFB switches at 1.62 V.** Standard switches at mid-rail barely conducted at ss_cold, and the
+  transient common mode settled at 0.75 V against 0.886 V at the operating point. The CMFB and output
+  switches are low-Vt.
+- **Loop-break values.** A 1 F and 1 GH break gave numerical noise above 1 MHz in ``.ac``. The loop
+  bench breaks the loops with 1 nF and 1 kH and reads crossings from 100 kHz up.
+- **Loop copy in the transient.** The break elements caused "timestep too small", so the loop bench
+  shorts them with ``alter`` before its transient.
+
+Sampler and subtractor
+----------------------
+
+- **Long-channel delay inverters in the bootstrap.** L = 1.5 stages kicked their own outputs to
+  -0.46 V and 2.15 V through the channel capacitance. Short stages loaded by one capacitor unit
+  replaced them.
+- **Boost capacitor bottom plate below ground.** At the start of TRACK it reached -0.3 V, because the
+  gate charged from the boosted plate before the plate was lifted. A trailing phase inside the cell
+  holds the bottom plate at ground until the gate is up, and holds off the gate pull-down at the
+  start of hold.
+- **Mid-rail switches at ss_cold.** A standard-Vt Cr short never settled in 60 ns at 1.62 V and
+  -20 C (residue error -150 mV), and the tap gates left 1 mV. The Cr short and tap gates are low-Vt,
+  with the tap gate widened to 2 um and 4 um. The bus short in the residue path met the same problem
+  (80 mV left between the halves) and is low-Vt too.

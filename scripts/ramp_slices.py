@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Full-scale ramp of the whole converter as side-by-side slices, each from its own warm-up.
+
+Slice s converts ramp points 25 s to 25 s + 24 of one 100-point ramp from -FS to +FS, after
+10 warm-up conversions held at its first point. The slices run as separate one-thread ngspice
+jobs, and the figures are those of the whole ramp.
+"""
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import ramp_error  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+OWN_PARAMS = re.compile(r"(?im)^\.param\s+(period|warmup|conversions|vlow|vhigh)\s*=.*\n")
+INCLUDES = re.compile(r'(?im)^\.include\s+"\.\./spice/[^"]+"\s*\n')
+
+
+def points(total, full_scale=0.6):
+    return np.linspace(-full_scale, full_scale, total)
+
+
+def slice_deck(folder, period, warmup, low, high, conversions):
+    """The ramp bench of benches/ramp_run.inc for one slice, with this corner's header and cells."""
+    logic = folder / "adc_logic.vvp"
+    logic.unlink(missing_ok=True)
+    logic.symlink_to(ROOT / "build/logic/adc_logic.vvp")   # ngspice lowers the case of sim_args
+    adc = (ROOT / "spice/adc.spice").read_text().replace("$ROOT/build/logic/adc_logic.vvp", "./adc_logic.vvp")
+    (folder / "adc.spice").write_text(adc)
+    body = INCLUDES.sub("", OWN_PARAMS.sub("", (ROOT / "benches/ramp_run.inc").read_text()))
+    lines = [
+        f"* ramp slice from {low:.6f} V to {high:.6f} V",
+        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        f'.include "{ROOT / "spice/residue_path.spice"}"',
+        '.include "adc.spice"',
+        f".param period={period} warmup={warmup} conversions={conversions} vlow={low:.9f} vhigh={high:.9f}",
+        body,
+        ".end",
+    ]
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--period", default="100n", help="conversion period, as ngspice reads it")
+    parser.add_argument("--slices", type=int, default=4)
+    parser.add_argument("--conversions", type=int, default=25, help="recorded conversions a slice")
+    parser.add_argument("--warmup", type=int, default=10, help="warm-up conversions a slice")
+    arguments = parser.parse_args(argv)
+
+    run_folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/ramp_slices")).resolve()
+    ramp = points(arguments.slices * arguments.conversions)
+    jobs = []
+    for index in range(arguments.slices):
+        folder = run_folder / f"slice{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        part = ramp[index * arguments.conversions:(index + 1) * arguments.conversions]
+        slice_deck(folder, arguments.period, arguments.warmup, part[0], part[-1], arguments.conversions)
+        log = open(folder / "run.log", "w")
+        jobs.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+
+    failed, errors, power, seconds = [], [], [], []
+    for folder, log, job in jobs:
+        job.wait()
+        log.close()
+        text = (folder / "run.log").read_text(errors="replace")
+        found = re.search(r"(?m)^power_w\s+=\s+([-+0-9.eE]+)", text)
+        if job.returncode or not found or not (folder / "ramp.dat").exists():
+            failed.append(folder.name)
+            continue
+        power.append(1e3 * float(found[1]))
+        seconds += [float(value) for value in re.findall(r"Total elapsed time \(seconds\) = +([0-9.]+)", text)[:1]]
+        try:
+            instants, vin, ideal, code = ramp_error.ramp_errors(ramp_error.load(folder / "ramp.dat"), arguments.warmup)
+        except ramp_error.MeasureError as error:
+            failed.append(f"{folder.name} ({error})")
+            continue
+        if len(code) != arguments.conversions:
+            failed.append(f"{folder.name} ({len(code)} conversions)")
+            continue
+        errors.append(np.abs(code - ideal))
+        np.savetxt(folder / "codes.txt", np.column_stack([instants, vin, ideal, code]), fmt=["%.4e", "%.6f", "%d", "%d"],
+                   header="instant_s vin_v ideal code")
+    if failed:
+        print(f"ramp_slices: failed slices: {', '.join(failed)}", file=sys.stderr)
+        return 1
+
+    error = np.concatenate(errors)
+    print(f"conversions = {len(error)}")
+    print(f"max_error_lsb = {int(error.max())}")
+    print(f"codes_in_error = {int(np.count_nonzero(error))}")
+    print(f"power_mw = {np.mean(power):.4f}")
+    print(f"slice_cpu_s = {max(seconds):.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
