@@ -19,6 +19,7 @@ C {devices/lab_pin.sym} 720 30 0 1 {name=l5 lab=clk_n}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 lab=CLK}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l8 lab=VDD}
+T {2x n for equal edges} 740 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MI2n L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l9 lab=CLKI}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l10 lab=clk_n}
@@ -30,3 +31,4 @@ C {devices/lab_pin.sym} 1520 30 0 1 {name=l13 lab=CLKI}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l14 lab=clk_n}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l16 lab=VDD}
+T {2x n for equal edges} 1540 20 0 0 0.2 0.2 {}

@@ -20,19 +20,17 @@ module adc_logic (
     logic [2:0] coarse_count;
     logic [7:0] sel_onehot;
 
-    // ONES COUNTS
-    function automatic logic [2:0] count_coarse(input logic [6:0] bits);
-        logic [2:0] total;
-        total = '0;
-        for (int i = 0; i < 7; i++) total += 3'(bits[i]);
-        return total;
-    endfunction
-
-    function automatic logic [4:0] count_fine(input logic [30:0] bits);
+    // ONES COUNT
+    // Counting, not decoding, keeps a bubbled thermometer to one range.
+    function automatic logic [4:0] count_ones(input logic [30:0] bits);
         logic [4:0] total;
         total = '0;
         for (int i = 0; i < 31; i++) total += 5'(bits[i]);
         return total;
+    endfunction
+
+    function automatic logic [2:0] count_coarse(input logic [6:0] bits);
+        return 3'(count_ones({24'b0, bits}));
     endfunction
 
     // D = 16 j + F - 8, clipped to the output range
@@ -57,7 +55,7 @@ module adc_logic (
             track <= (phase == 2'd3);
             strc  <= (phase != 2'd3);
             if (phase == 2'd3 && amp_late) begin
-                d      <= correct(coarse_count, count_fine(thf));
+                d      <= correct(coarse_count, count_ones(thf));
                 dvalid <= 1'b1;
             end
         end

@@ -71,6 +71,18 @@ def ramp_errors(data, warmup):
     return instants, vin, ideal_code(vin), output_code(data, instants + 1.25 * period)
 
 
+def write_table(path, instants, vin, ideal, code):
+    np.savetxt(path, np.column_stack([instants, vin, ideal, code]), fmt=["%.4e", "%.6f", "%d", "%d"],
+               header="instant_s vin_v ideal code")
+
+
+def report(error):
+    """Print the figures of a set of code errors."""
+    print(f"conversions = {len(error)}")
+    print(f"max_error_lsb = {int(np.max(error))}")
+    print(f"codes_in_error = {int(np.count_nonzero(error))}")
+
+
 def conversions_to_valid(error, trailing=5):
     """Conversions before the first one from which every code is within 1 LSB, with at least
     trailing conversions after it; all of them where that never happens."""
@@ -97,14 +109,11 @@ def main(argv=None):
     error = np.abs(code - ideal)
     worst = int(np.argmax(error))
     if arguments.table:
-        np.savetxt(arguments.table, np.column_stack([instants, vin, ideal, code]), fmt=["%.4e", "%.6f", "%d", "%d"],
-                   header="instant_s vin_v ideal code")
-    print(f"conversions = {len(instants)}")
+        write_table(arguments.table, instants, vin, ideal, code)
+    report(error)
     if arguments.startup:
         print(f"conversions_to_valid = {conversions_to_valid(error)}")
-    print(f"max_error_lsb = {int(error.max())}")
     print(f"worst_input_mv = {1e3 * vin[worst]:.3f}")
-    print(f"codes_in_error = {int(np.count_nonzero(error))}")
     print(f"distinct_codes = {len(np.unique(code))}")
     return 0
 

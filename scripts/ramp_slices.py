@@ -47,6 +47,21 @@ def slice_deck(folder, period, warmup, low, high, conversions):
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
 
 
+def collect(folder, returncode, warmup, conversions):
+    """(code errors, power in mW, elapsed seconds) of one finished slice; MeasureError if it failed."""
+    log = folder / "run.log"
+    text = log.read_text(errors="replace") if log.exists() else ""
+    found = re.search(r"(?m)^power_w\s+=\s+([-+0-9.eE]+)", text)
+    if returncode or not found:
+        raise ramp_error.MeasureError(f"ngspice exited {returncode}" + ("" if found else ", no power_w"))
+    elapsed = re.findall(r"Total elapsed time \(seconds\) = +([0-9.]+)", text)
+    instants, vin, ideal, code = ramp_error.ramp_errors(ramp_error.load(folder / "ramp.dat"), warmup)
+    if len(code) != conversions:
+        raise ramp_error.MeasureError(f"{len(code)} conversions, {conversions} wanted")
+    ramp_error.write_table(folder / "codes.txt", instants, vin, ideal, code)
+    return np.abs(code - ideal), 1e3 * float(found[1]), float(elapsed[0]) if elapsed else float("nan")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--period", default="100n", help="conversion period, as ngspice reads it")
@@ -70,34 +85,21 @@ def main(argv=None):
     for folder, log, job in jobs:
         job.wait()
         log.close()
-        text = (folder / "run.log").read_text(errors="replace")
-        found = re.search(r"(?m)^power_w\s+=\s+([-+0-9.eE]+)", text)
-        if job.returncode or not found or not (folder / "ramp.dat").exists():
-            failed.append(folder.name)
-            continue
-        power.append(1e3 * float(found[1]))
-        seconds += [float(value) for value in re.findall(r"Total elapsed time \(seconds\) = +([0-9.]+)", text)[:1]]
         try:
-            instants, vin, ideal, code = ramp_error.ramp_errors(ramp_error.load(folder / "ramp.dat"), arguments.warmup)
-        except ramp_error.MeasureError as error:
-            failed.append(f"{folder.name} ({error})")
+            error, milliwatts, elapsed = collect(folder, job.returncode, arguments.warmup, arguments.conversions)
+        except ramp_error.MeasureError as problem:
+            failed.append(f"{folder.name} ({problem})")
             continue
-        if len(code) != arguments.conversions:
-            failed.append(f"{folder.name} ({len(code)} conversions)")
-            continue
-        errors.append(np.abs(code - ideal))
-        np.savetxt(folder / "codes.txt", np.column_stack([instants, vin, ideal, code]), fmt=["%.4e", "%.6f", "%d", "%d"],
-                   header="instant_s vin_v ideal code")
+        errors.append(error)
+        power.append(milliwatts)
+        seconds.append(elapsed)
     if failed:
         print(f"ramp_slices: failed slices: {', '.join(failed)}", file=sys.stderr)
         return 1
 
-    error = np.concatenate(errors)
-    print(f"conversions = {len(error)}")
-    print(f"max_error_lsb = {int(error.max())}")
-    print(f"codes_in_error = {int(np.count_nonzero(error))}")
+    ramp_error.report(np.concatenate(errors))
     print(f"power_mw = {np.mean(power):.4f}")
-    print(f"slice_cpu_s = {max(seconds):.0f}")
+    print(f"slice_elapsed_s = {max(seconds):.0f}")
     return 0
 
 
