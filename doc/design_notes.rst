@@ -60,3 +60,30 @@ Sampler and subtractor
   -20 C (residue error -150 mV), and the tap gates left 1 mV. The Cr short and tap gates are low-Vt,
   with the tap gate widened to 2 um and 4 um. The bus short in the residue path met the same problem
   (80 mV left between the halves) and is low-Vt too.
+
+Comparator
+----------
+
+- **Switch dead zone at ss_cold.** Standard-Vt transmission gates at 1.62 V and -20 C were nearly
+  off around 0.8 V, so the outer plates never reached the taps and decisions were wrong. The input
+  transmission gates are low-Vt.
+- **Tail headroom at ss_cold.** A standard nfet input pair had a threshold near 0.83 V with body
+  effect, which left 0.2 V on the tail. The pair is low-Vt, and the tail keeps about 0.36 V.
+- **Offset that followed the tap.** Pairs 31 and 1 showed +1.05 mV and -1.29 mV with no mismatch,
+  because the tap switches opened before the inner reset on the same edge and their charge kick on
+  the floating outer plates was stored. The reset switches are high-Vt, so they open earlier on the
+  PHREFB edge. This relies on phase edges near 200 ps.
+- **Offset sigma near 3 mV.** Tying each preamplifier gate to its own drain stores the input pair's
+  offset but not the preamplifier's output offset, so preamplifier and latch offsets are divided only
+  by gain times attenuation (about 6). The latch input pair and cross-coupled pair were enlarged, and
+  the preamplifier pair slightly.
+- **Attenuation 0.756 at ss_cold.** The high-resistance corner raised the preamplifier gain and its
+  Miller capacitance. The input capacitors went from 4.5 um to 4.8 um a side.
+
+Assembly
+--------
+
+- **Single ramp over 40 minutes.** The first whole-converter ramp at tt (110 conversions) took
+  2,438 s of one core, about 22 s a conversion for some 1,300 BSIM4 devices, with about 100 s of
+  parsing and parameter expansion before the first step. The ramp is now four side-by-side slices
+  of 25 conversions, each after its own 10 warm-up conversions.
