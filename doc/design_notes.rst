@@ -83,6 +83,12 @@ Comparator
 Assembly
 --------
 
+- **Ramp 2 LSB off at ss_cold.** The first run at every corner met 1 LSB at tt and ff_hot but gave
+  an S-shaped error of up to 2 LSB at ss_cold, largest around +-0.3 V. At the sampling instant the
+  tap pair (T10, T22) was 6.7 mV short of its settled value, because the Cr and comparator kicks at
+  the start of TRACK decayed with about 10 ns through the 850 ohm segments. The segments are now
+  4 x 4 um (425 ohm), which leaves 1.2 mV at ss_cold, at a cost of 44 uA from the references.
+
 - **Single ramp over 40 minutes.** The first whole-converter ramp at tt (110 conversions) took
   2,438 s of one core, about 22 s a conversion for some 1,300 BSIM4 devices, with about 100 s of
   parsing and parameter expansion before the first step. The ramp is now four side-by-side slices
