@@ -2,7 +2,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists logic test ramp signoff clean
+.PHONY: all setup netlists logic test ramp signoff clean
 
 all: netlists logic
 
@@ -24,10 +24,13 @@ build/logic/logic_tb.vvp: rtl/adc_logic.sv benches/logic_tb.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-test: all
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+
+test: setup all
 	python3 -m pytest -q tests
 
-ramp: all
+ramp: setup all
 	signoff sim signoff/adc.toml ramp --corner tt
 
 signoff: all
