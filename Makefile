@@ -2,7 +2,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all setup netlists logic test ramp signoff clean
+.PHONY: all setup netlists logic test ramp bootstrap signoff clean
 
 all: netlists logic
 
@@ -32,6 +32,15 @@ test: setup all
 
 ramp: setup all
 	signoff sim signoff/adc.toml ramp --corner tt
+
+# the bootstrap's oxide check has no locked row, so signoff run leaves it out
+bootstrap: all
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/adc.toml bootstrap --corner $$corner --out build/bootstrap_$$corner > build/bootstrap_$$corner.log 2>&1 & \
+	done; wait
+	for corner in tt ss_cold ff_hot; do \
+	    grep -o "bootstrap $$corner:.*max_vgs_v=[0-9.]*, max_vgd_v=[0-9.]*" build/bootstrap_$$corner.log || exit 1; \
+	done
 
 signoff: all
 	signoff run signoff/adc.toml

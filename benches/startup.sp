@@ -5,8 +5,8 @@
 .param period=100n
 .param tclk={period/4}
 .param tramp=200n
-.param trelease=400n
-.param conversions=20
+.param trelease=300n
+.param conversions=15
 .param tstop={trelease + (conversions + 1.5)*period}
 
 * SUPPLY AND REFERENCES

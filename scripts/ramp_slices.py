@@ -20,6 +20,7 @@ import ramp_error  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OWN_PARAMS = re.compile(r"(?im)^\.param\s+(period|warmup|conversions|vlow|vhigh)\s*=.*\n")
 INCLUDES = re.compile(r'(?im)^\.include\s+"\.\./spice/[^"]+"\s*\n')
+NGSPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=).*$|Timestep too small|simulation\(s\) aborted")
 
 
 def points(total, full_scale=0.6):
@@ -54,6 +55,8 @@ def collect(folder, returncode, warmup, conversions):
     found = re.search(r"(?m)^power_w\s+=\s+([-+0-9.eE]+)", text)
     if returncode or not found:
         raise ramp_error.MeasureError(f"ngspice exited {returncode}" + ("" if found else ", no power_w"))
+    if error := NGSPICE_ERROR.search(text):
+        raise ramp_error.MeasureError(f"ngspice: {error[0].strip()[:120]}")
     elapsed = re.findall(r"Total elapsed time \(seconds\) = +([0-9.]+)", text)
     instants, vin, ideal, code = ramp_error.ramp_errors(ramp_error.load(folder / "ramp.dat"), warmup)
     if len(code) != conversions:

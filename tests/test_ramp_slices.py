@@ -50,6 +50,7 @@ def test_collect_reads_errors_power_and_time(tmp_path):
     (1, None, 28),                                   # ngspice failed
     (0, "Total elapsed time (seconds) = 3\n", 28),   # no power printed
     (0, None, 25),                                   # wrong count of conversions
+    (0, "power_w = 2e-3\nError: time reversal (1e-07->0.99e-07) in Icarus Shim VPI!\n", 28),
 ])
 def test_collect_fails_on_a_bad_slice(tmp_path, returncode, log, conversions):
     finished_slice(tmp_path)
