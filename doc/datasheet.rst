@@ -12,7 +12,74 @@ loads), simulated by ``signoff run signoff/adc.toml``. Nothing is drawn or extra
 Performance
 -----------
 
-PERFORMANCE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ramp_typical: ramp code error, 10 MS/s
+     - at most 1 LSB
+     - 1 LSB
+     - -
+     - -
+   * - ramp_corners: ramp code error, 10 MS/s, every corner
+     - at most 1 LSB
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB (void run, own data)
+   * - ramp_15msps: ramp code error, 15 MS/s (stretch)
+     - at most 1 LSB
+     - 1 LSB
+     - -
+     - -
+   * - power: total power at 10 MS/s
+     - at most 8 mW
+     - 2.344 mW
+     - -
+     - -
+   * - startup: conversions after reset to valid codes
+     - at most 10
+     - 3
+     - 3
+     - 1 (void run, own data)
+   * - settling: residue error 40 ns after select
+     - at most 10 mV
+     - 1.829 mV
+     - 1.264 mV
+     - 3.307 mV
+   * - phase_margin: RA differential phase margin
+     - at least 60 deg
+     - 90.31 deg
+     - 95.93 deg
+     - 88.73 deg
+   * - cm_phase_margin: RA common-mode phase margin
+     - at least 60 deg
+     - 76.01 deg
+     - 75.72 deg
+     - 75.29 deg
+   * - fine_offset_sigma: fine comparator offset sigma, 30 samples
+     - at most 5 mV
+     - 1.339 mV
+     - -
+     - -
+   * - logic_bench: logic testbench mismatches
+     - 0
+     - 0
+     - -
+     - -
+   * - logic_reset: unknown outputs after reset
+     - 0
+     - 0
+     - -
+     - -
+
+The ramp and start-up rows at ff_hot are void in the sign-off run, because ngspice's Icarus shim
+printed "time reversal" errors of 2 to 3 ps there. The figures in their ff_hot column come from that
+run's own data. The bootstrap's main switch stays under VDD at every corner (largest gate-source
+voltage 1.69 V at tt, 1.54 V at ss_cold and 1.84 V at ff_hot).
 
 .. image:: plots/ramp_tt.png
 

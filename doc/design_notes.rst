@@ -20,6 +20,16 @@ Logic and co-simulation
   ``.control`` has finished, so the post-processing found no vectors, and with a ``run`` it simulated
   twice. The decks run ``tran`` inside ``.control`` and take its stop time through ``.csparam``.
 
+- **Icarus shim errors at ss_cold.** With trapezoidal integration, ngspice rejected time points
+  about 0.24 ns after falling clock edges at ss_cold, after the shim had already advanced Icarus, so
+  every run printed "time reversal" errors of 2 to 3 ps and signoff voided the start-up run. Gear
+  integration (``method=gear``) removed them at ss_cold, and the slice runner now fails on any
+  ngspice error line as signoff does for a deck. Under gear the same messages appeared at ff_hot
+  instead (about 60 a ramp slice, 0.18 ns after falling clock edges), where trapezoidal
+  integration had none. No run with both methods clean at every corner was found, so ramp_corners
+  and startup stay open with a reason that starts with 'tool:', and the clean run of each corner
+  gives their best figures.
+
 Phase driver
 ------------
 
@@ -93,3 +103,9 @@ Assembly
   2,438 s of one core, about 22 s a conversion for some 1,300 BSIM4 devices, with about 100 s of
   parsing and parameter expansion before the first step. The ramp is now four side-by-side slices
   of 25 conversions, each after its own 10 warm-up conversions.
+- **Start-up run at ff_hot over 60 minutes.** From a supply ramp with every capacitor empty, the
+  ff_hot run was about three times slower than tt between reset and the first conversions, and it
+  hit the bench's 60-minute limit while sharing the machine with the other benches. The cause was
+  not found. Gear integration ran that stretch about three times faster. The run now converts 15
+  times instead of 20 and releases reset at 300 ns instead of 400 ns, which still shows up to 10
+  conversions with 5 valid ones after them.

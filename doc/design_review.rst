@@ -37,7 +37,7 @@ repeats any of them.
      - The bus follows the input through a plain transmission gate before the boost is applied
        (``cells/bootstrap.sch``).
      - ``bootstrap`` prints ``max_vgs_v`` and ``max_vgd_v`` of the main switch while it conducts,
-       from a bus start at VCM, at every corner.
+       from a bus start at VCM. ``make bootstrap`` runs it at every corner, and ``.ci/run`` calls it.
    * - R4
      - In the amplify configuration the summing nodes, the shorted bus and the CMFB node see only
        capacitors and gates, so the operating point before ``.ac`` is arbitrary.
@@ -51,6 +51,8 @@ repeats any of them.
        ramp is about 34 minutes of one core.
      - A time-out fails ramp_corners.
      - Whole-converter benches have ``minutes = 60``, and the time of every long run is printed.
+       The first single ramp took 2,438 s of one core, so the ramp runs as four slices of 25
+       conversions, each after its own 10 warm-up conversions.
      - ``.ci/run`` prints the wall time of each whole-converter bench. The README records them.
    * - Minor
      - A 60 dB OTA at beta 0.16 leaves 0.62 % gain error.

@@ -1,4 +1,4 @@
-# sar7 subranging ADC — 7-bit, 10 MS/s, SKY130
+# Subranging ADC: 7-bit, 10 MS/s, SKY130
 
 Hard IP for one receive channel of an ultrasound front end: a 7-bit, 10 MS/s two-step (subranging)
 converter on SKY130 at 1.8 V, with a 1.2 Vpp differential full scale. Subtraction runs in parallel
@@ -22,18 +22,66 @@ IBIAS -> bias -> OTA, CMFB, comparators
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic: transistors with junction areas and estimated wire loads,
+no layout. The run is `.ci/run` on a clean clone of this repository (`signoff run
+signoff/adc.toml`, ngspice 45, gear integration, 2026-12-20), except where a row says otherwise.
+The logic rows come from the RTL in Icarus.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| ramp_typical: ramp code error, 10 MS/s | <= 1 LSB | 1 LSB | - | - | schematic |
+| ramp_corners: ramp code error, 10 MS/s, every corner | <= 1 LSB | 1 LSB | 1 LSB | 1 LSB (void run, own data; clean trapezoidal run 1 LSB) | schematic, open (`tool:`) |
+| ramp_15msps: ramp code error, 15 MS/s (stretch) | <= 1 LSB | 1 LSB | - | - | schematic |
+| power: total power at 10 MS/s | <= 8 mW | 2.344 mW | - | - | schematic |
+| startup: conversions after reset to valid codes | <= 10 | 3 | 3 | 1 (void run, own data) | schematic, open (`tool:`) |
+| settling: residue error 40 ns after select | <= 10 mV | 1.829 mV | 1.264 mV | 3.307 mV | schematic |
+| phase_margin: RA differential phase margin | >= 60 deg | 90.31 deg | 95.93 deg | 88.73 deg | schematic |
+| cm_phase_margin: RA common-mode phase margin | >= 60 deg | 76.01 deg | 75.72 deg | 75.29 deg | schematic |
+| fine_offset_sigma: fine comparator offset sigma, 30 samples | <= 5 mV | 1.339 mV | - | - | schematic |
+| logic_bench: logic testbench mismatches | 0 | 0 | - | - | RTL in Icarus |
+| logic_reset: unknown outputs after reset | 0 | 0 | - | - | RTL in Icarus |
+
+- ramp_corners and startup stay open (`tool:` rows in `signoff/pending`). ngspice's Icarus shim
+  prints "time reversal" errors of 2 to 3 ps at ff_hot under gear integration, and at ss_cold under
+  trapezoidal integration. A run with such a line is void. The ff_hot ramp figure comes from the
+  earlier trapezoidal run, which was clean there. The ff_hot start-up figure is the void run's own
+  data.
+- Settling belongs to the extracted residue path, which is not drawn yet. The figure above is
+  from the schematic.
+- The model rows, the logic's OpenROAD flow, the layout, the digital self-test, two planted faults
+  and the crossed corners are not built yet. `signoff/pending` lists each.
+
+![ramp at tt](doc/plots/ramp_tt.png)
+
+### Simulation time
+
+The first single ramp at tt (110 conversions, trapezoidal integration) took 2,438 s of one core.
+That is about 22 s a conversion for some 1,300 BSIM4 devices, plus 100 s of parsing. It is over
+40 minutes, so the ramp runs as four side-by-side slices of 25 conversions, each after its own
+10 warm-up conversions. In the final CI run on 8 cores, with every bench running at once, each
+bench took this much wall time (ngspice's own count):
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ramp (longest of 4 slices) | 2,524 s | 2,448 s | void |
+| ramp15 (longest of 4 slices) | 2,441 s | - | - |
+| startup (one run) | 2,219 s | 1,254 s | 2,027 s |
+
+The sign-off itself took 2,525 s of the run, and the whole of `.ci/run` 44 minutes.
 
 ## Set-up on a fresh machine
 
-The typical-corner ramp of the whole converter (about ramp_time at tt):
+The typical-corner ramp of the whole converter (four slices of about 14 minutes of one core each):
 
     make ramp
 
-The tests (the Python measurement tests, then the full sign-off on every configuration in `signoff/`):
+The tests (the logic's testbench is part of the sign-off, the measurements have pytest tests):
 
-    .ci/run
+    make test
 
+`.ci/run` installs what is missing, builds everything, runs `make test`, then `signoff run` on
+every configuration in `signoff/`, the bootstrap oxide check at every corner (`make bootstrap`),
+and prints the pending list and the time of each whole-converter bench.
 The project needs the `signoff` command, which is installed on this kind of machine and is the
 project's sign-off. Its last line alone says what is signed off: only `SIGNOFF PASS` is a sign-off.
 `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`), which CI
