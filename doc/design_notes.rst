@@ -106,6 +106,7 @@ Assembly
 - **Start-up run at ff_hot over 60 minutes.** From a supply ramp with every capacitor empty, the
   ff_hot run was about three times slower than tt between reset and the first conversions, and it
   hit the bench's 60-minute limit while sharing the machine with the other benches. The cause was
-  not found. Gear integration ran that stretch about three times faster. The run now converts 15
-  times instead of 20 and releases reset at 300 ns instead of 400 ns, which still shows up to 10
-  conversions with 5 valid ones after them.
+  not found. The run now converts 15 times instead of 20 and releases reset at 300 ns instead of
+  400 ns, which still shows up to 10 conversions with 5 valid ones after them. With that and gear
+  integration the ff_hot run finished in 2,027 s in CI, where the trapezoidal run of 20 conversions
+  had hit the 60-minute limit.
