@@ -103,14 +103,6 @@ C {devices/lab_pin.sym} 420 780 0 1 {name=l69 lab=RN2}
 C {devices/lab_pin.sym} 380 750 0 0 {name=l70 lab=AMPB}
 C {devices/lab_pin.sym} 420 720 0 1 {name=l71 lab=CMC}
 C {devices/lab_pin.sym} 420 750 0 1 {name=l72 lab=VDD}
-C {devices/capa.sym} 800 750 0 0 {name=Cw1 m=1 value=2f}
-C {devices/lab_pin.sym} 800 720 0 0 {name=l73 lab=RP1}
-C {devices/lab_pin.sym} 800 780 0 0 {name=l74 lab=VSS}
-T {wire estimate} 850 690 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 750 0 0 {name=Cw2 m=1 value=2f}
-C {devices/lab_pin.sym} 1200 720 0 0 {name=l75 lab=RN1}
-C {devices/lab_pin.sym} 1200 780 0 0 {name=l76 lab=VSS}
-T {wire estimate} 1250 690 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=OUTP}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=OUTN}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=VCM}

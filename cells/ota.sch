@@ -82,18 +82,6 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=l50 lab=VCP}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l51 lab=XP}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l52 lab=VDD}
 T {lvt L=1, 0.3 V headroom at the top} 50 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 500 0 0 {name=Cw1 m=1 value=2f}
-C {devices/lab_pin.sym} 400 470 0 0 {name=l53 lab=FP}
-C {devices/lab_pin.sym} 400 530 0 0 {name=l54 lab=VSS}
-T {wire estimate} 450 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 500 0 0 {name=Cw2 m=1 value=2f}
-C {devices/lab_pin.sym} 800 470 0 0 {name=l55 lab=FN}
-C {devices/lab_pin.sym} 800 530 0 0 {name=l56 lab=VSS}
-T {wire estimate} 850 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 500 0 0 {name=Cw3 m=1 value=2f}
-C {devices/lab_pin.sym} 1200 470 0 0 {name=l57 lab=TAIL}
-C {devices/lab_pin.sym} 1200 530 0 0 {name=l58 lab=VSS}
-T {wire estimate} 1250 440 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=INN}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=OUTP}

@@ -80,14 +80,6 @@ C {devices/lab_pin.sym} 380 780 0 0 {name=l46 lab=SEL}
 C {devices/lab_pin.sym} 420 810 0 1 {name=l47 lab=SUMN}
 C {devices/lab_pin.sym} 420 780 0 1 {name=l48 lab=VSS}
 T {as M9} 460 820 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 780 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 750 0 1 {name=l49 lab=INNERP}
-C {devices/lab_pin.sym} 800 810 0 1 {name=l50 lab=VSS}
-T {wire estimate} 860 820 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 780 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 750 0 1 {name=l51 lab=INNERN}
-C {devices/lab_pin.sym} 1200 810 0 1 {name=l52 lab=VSS}
-T {wire estimate} 1260 820 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=BUSP}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=BUSN}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=TAPP}

@@ -25,14 +25,4 @@ xselect SELIN0 SELIN1 SELIN2 SELIN3 SELIN4 SELIN5 SELIN6 SELIN7 AMPS SEL0 SEL1 S
 xota SUMN SUMP RESP RESN CMC VDD VSS VBP VCP VCN VBN_OTA VBCM ota
 xcmfb RESP RESN VCM CMC AMPR AMPRB VDD VSS VBCM cmfb
 xfeedback SUMP SUMN RESP RESN VCMI VCM AMPR AMPRB VDD VSS feedback
-
-* WIRE ESTIMATES
-cwbusp BUSP VSS 20f
-cwbusn BUSN VSS 20f
-cwsump SUMP VSS 2f
-cwsumn SUMN VSS 2f
-cwresp RESP VSS 20f
-cwresn RESN VSS 20f
-cwamps AMPS VSS 20f
-cwampsb AMPSB VSS 20f
 .ends
