@@ -71,16 +71,36 @@ def ramp_errors(data, warmup):
     return instants, vin, ideal_code(vin), output_code(data, instants + 1.25 * period)
 
 
+def transition_shift(vin, code):
+    """For each conversion, the least distance in LSB that some code transition must have moved
+    from its ideal place for the word to read as it does; 0 where the word is the ideal code.
+
+    A word c below the ideal code puts the transition into c + 1 above the input, and a word above
+    it puts the transition into c at or below the input.
+    """
+    vin, code = np.asarray(vin, dtype=float), np.asarray(code, dtype=int)
+    if vin.shape != code.shape:
+        raise MeasureError(f"{vin.size} inputs for {code.size} codes")
+    edge = lambda k: -0.6 + k * LSB   # noqa: E731
+    ideal = ideal_code(vin)
+    low = np.where(code < ideal, (vin - edge(code + 1)) / LSB, 0.0)
+    high = np.where(code > ideal, (edge(code) - vin) / LSB, 0.0)
+    return np.maximum(low, high)
+
+
 def write_table(path, instants, vin, ideal, code):
     np.savetxt(path, np.column_stack([instants, vin, ideal, code]), fmt=["%.4e", "%.6f", "%d", "%d"],
                header="instant_s vin_v ideal code")
 
 
-def report(error):
-    """Print the figures of a set of code errors."""
+def report(vin, ideal, code):
+    """Print the figures of a set of conversions."""
+    error = np.abs(np.asarray(code) - np.asarray(ideal))
     print(f"conversions = {len(error)}")
     print(f"max_error_lsb = {int(np.max(error))}")
     print(f"codes_in_error = {int(np.count_nonzero(error))}")
+    print(f"transition_shift_lsb = {float(np.max(transition_shift(vin, code))):.3f}")
+    return error
 
 
 def conversions_to_valid(error, trailing=5):
@@ -106,11 +126,10 @@ def main(argv=None):
     except MeasureError as error:
         print(f"ramp_error: {error}", file=sys.stderr)
         return 1
-    error = np.abs(code - ideal)
-    worst = int(np.argmax(error))
     if arguments.table:
         write_table(arguments.table, instants, vin, ideal, code)
-    report(error)
+    error = report(vin, ideal, code)
+    worst = int(np.argmax(error))
     if arguments.startup:
         print(f"conversions_to_valid = {conversions_to_valid(error)}")
     print(f"worst_input_mv = {1e3 * vin[worst]:.3f}")

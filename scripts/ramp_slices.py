@@ -39,7 +39,6 @@ def slice_deck(folder, period, warmup, low, high, conversions):
         f"* ramp slice from {low:.6f} V to {high:.6f} V",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        f'.include "{ROOT / "spice/residue_path.spice"}"',
         '.include "adc.spice"',
         f".param period={period} warmup={warmup} conversions={conversions} vlow={low:.9f} vhigh={high:.9f}",
         body,
@@ -49,7 +48,7 @@ def slice_deck(folder, period, warmup, low, high, conversions):
 
 
 def collect(folder, returncode, warmup, conversions):
-    """(code errors, power in mW, elapsed seconds) of one finished slice; MeasureError if it failed."""
+    """(inputs, ideal codes, output codes, power in mW, elapsed seconds) of one finished slice; MeasureError if it failed."""
     log = folder / "run.log"
     text = log.read_text(errors="replace") if log.exists() else ""
     found = re.search(r"(?m)^power_w\s+=\s+([-+0-9.eE]+)", text)
@@ -62,7 +61,7 @@ def collect(folder, returncode, warmup, conversions):
     if len(code) != conversions:
         raise ramp_error.MeasureError(f"{len(code)} conversions, {conversions} wanted")
     ramp_error.write_table(folder / "codes.txt", instants, vin, ideal, code)
-    return np.abs(code - ideal), 1e3 * float(found[1]), float(elapsed[0]) if elapsed else float("nan")
+    return vin, ideal, code, 1e3 * float(found[1]), float(elapsed[0]) if elapsed else float("nan")
 
 
 def main(argv=None):
@@ -84,23 +83,23 @@ def main(argv=None):
         log = open(folder / "run.log", "w")
         jobs.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
 
-    failed, errors, power, seconds = [], [], [], []
+    failed, results, power, seconds = [], [], [], []
     for folder, log, job in jobs:
         job.wait()
         log.close()
         try:
-            error, milliwatts, elapsed = collect(folder, job.returncode, arguments.warmup, arguments.conversions)
+            *result, milliwatts, elapsed = collect(folder, job.returncode, arguments.warmup, arguments.conversions)
         except ramp_error.MeasureError as problem:
             failed.append(f"{folder.name} ({problem})")
             continue
-        errors.append(error)
+        results.append(result)
         power.append(milliwatts)
         seconds.append(elapsed)
     if failed:
         print(f"ramp_slices: failed slices: {', '.join(failed)}", file=sys.stderr)
         return 1
 
-    ramp_error.report(np.concatenate(errors))
+    ramp_error.report(*(np.concatenate(column) for column in zip(*results)))
     print(f"power_mw = {np.mean(power):.4f}")
     print(f"slice_elapsed_s = {max(seconds):.0f}")
     return 0

@@ -62,6 +62,10 @@ xfine31 RESP RESN T31 T1 PT PTB PA PAB STRFO THF30 VBN VDD VSS comparator
 
 * LOGIC
 * The logic runs in Icarus through d_cosim. Its ports are listed bit by bit, MSB first, in declaration order.
+* Every logic output appears 300 ps after its clock edge, the clock-to-output time of the kit's
+* dfxtp_1 flip-flop at tt (0.19 ns at ff, 0.66 ns at ss in its Liberty tables). A delay much shorter
+* than that makes ngspice cut back steps that have passed an output, and the Icarus shim then reports
+* time reversals.
 ainputs [CLKI RST_N THC6 THC5 THC4 THC3 THC2 THC1 THC0 THF30 THF29 THF28 THF27 THF26 THF25 THF24 THF23 THF22 THF21 THF20 THF19 THF18 THF17 THF16 THF15 THF14 THF13 THF12 THF11 THF10 THF9 THF8 THF7 THF6 THF5 THF4 THF3 THF2 THF1 THF0]
 + [clk_d rst_d thc_d6 thc_d5 thc_d4 thc_d3 thc_d2 thc_d1 thc_d0 thf_d30 thf_d29 thf_d28 thf_d27 thf_d26 thf_d25 thf_d24 thf_d23 thf_d22 thf_d21 thf_d20 thf_d19 thf_d18 thf_d17 thf_d16 thf_d15 thf_d14 thf_d13 thf_d12 thf_d11 thf_d10 thf_d9 thf_d8 thf_d7 thf_d6 thf_d5 thf_d4 thf_d3 thf_d2 thf_d1 thf_d0] logic_in
 alogic [clk_d rst_d thc_d6 thc_d5 thc_d4 thc_d3 thc_d2 thc_d1 thc_d0 thf_d30 thf_d29 thf_d28 thf_d27 thf_d26 thf_d25 thf_d24 thf_d23 thf_d22 thf_d21 thf_d20 thf_d19 thf_d18 thf_d17 thf_d16 thf_d15 thf_d14 thf_d13 thf_d12 thf_d11 thf_d10 thf_d9 thf_d8 thf_d7 thf_d6 thf_d5 thf_d4 thf_d3 thf_d2 thf_d1 thf_d0]
@@ -70,7 +74,7 @@ aoutputs [track_d strc_d amp_d strf_d sel_d7 sel_d6 sel_d5 sel_d4 sel_d3 sel_d2 
 + [TRACK STRC AMP STRF SELIN7 SELIN6 SELIN5 SELIN4 SELIN3 SELIN2 SELIN1 SELIN0 D6 D5 D4 D3 D2 D1 D0 DVALID] logic_out
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/adc_logic.vvp"] delay=10p queue_size=256
+.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/adc_logic.vvp"] delay=300p queue_size=256
 
 * WIRE ESTIMATES
 cwt1 T1 VSS 20f

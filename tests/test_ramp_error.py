@@ -112,3 +112,34 @@ def test_startup_figure_printed(tmp_path, capsys):
     write(tmp_path / "startup.dat", synthetic(offset=offset))
     assert ramp_error.main([str(tmp_path / "startup.dat"), "--warmup", "0", "--conversions", "20", "--startup"]) == 0
     assert "conversions_to_valid = 3" in capsys.readouterr().out
+
+
+def inside(code, fraction):
+    """An input that sits the given fraction of an LSB above the lower edge of code."""
+    return -0.6 + (code + fraction) * ramp_error.LSB
+
+
+def test_transition_shift_of_a_word_one_code_low_and_one_high():
+    # 0.375 LSB inside code 64: reading 63 moves the 63/64 edge up by at least 0.375,
+    # reading 65 moves the 64/65 edge down by at least 0.625
+    vin = np.array([inside(64, 0.375), inside(64, 0.375), inside(64, 0.375)])
+    shift = ramp_error.transition_shift(vin, np.array([63, 64, 65]))
+    assert shift == pytest.approx([0.375, 0.0, 0.625])
+
+
+def test_transition_shift_of_a_word_two_codes_off():
+    shift = ramp_error.transition_shift(np.array([inside(20, 0.25)]), np.array([18]))
+    assert shift == pytest.approx([1.25])
+
+
+@pytest.mark.parametrize("order", [(63, 65), (65, 63)])
+def test_worst_transition_shift_in_either_order(order, capsys):
+    vin = np.array([inside(64, 0.1), inside(40, 0.5), inside(64, 0.1)])
+    code = np.array([order[0], 40, order[1]])
+    ramp_error.report(vin, ramp_error.ideal_code(vin), code)
+    assert "transition_shift_lsb = 0.900" in capsys.readouterr().out
+
+
+def test_transition_shift_needs_one_code_an_input():
+    with pytest.raises(ramp_error.MeasureError):
+        ramp_error.transition_shift(np.zeros(3), np.zeros(2, dtype=int))

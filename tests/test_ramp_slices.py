@@ -40,8 +40,10 @@ def test_collect_reads_errors_power_and_time(tmp_path):
     offset = np.zeros(30, dtype=int)
     offset[15] = -2
     finished_slice(tmp_path, offset)
-    error, milliwatts, seconds = ramp_slices.collect(tmp_path, 0, 2, 28)
+    vin, ideal, code, milliwatts, seconds = ramp_slices.collect(tmp_path, 0, 2, 28)
+    error = np.abs(code - ideal)
     assert error.max() == 2 and np.count_nonzero(error) == 1
+    assert np.array_equal(ideal, ramp_error.ideal_code(vin))
     assert milliwatts == pytest.approx(2.5)
     assert seconds == pytest.approx(812.5)
 
