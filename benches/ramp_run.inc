@@ -4,7 +4,7 @@
 .param tclk={period/4}
 .param tfirst={tclk + 5n}
 .param tsample={tfirst + tclk}
-.param warmup=10
+.param warmup=2
 .param conversions=100
 .param vlow=-0.6
 .param vhigh=0.6

@@ -2,7 +2,7 @@
 """Full-scale ramp of the whole converter as side-by-side slices, each from its own warm-up.
 
 Slice s converts ramp points 25 s to 25 s + 24 of one 100-point ramp from -FS to +FS, after
-10 warm-up conversions held at its first point. The slices run as separate one-thread ngspice
+2 warm-up conversions held at its first point. The slices run as separate one-thread ngspice
 jobs, and the figures are those of the whole ramp.
 """
 import argparse
@@ -69,7 +69,7 @@ def main(argv=None):
     parser.add_argument("--period", default="100n", help="conversion period, as ngspice reads it")
     parser.add_argument("--slices", type=int, default=4)
     parser.add_argument("--conversions", type=int, default=25, help="recorded conversions a slice")
-    parser.add_argument("--warmup", type=int, default=10, help="warm-up conversions a slice")
+    parser.add_argument("--warmup", type=int, default=2, help="warm-up conversions a slice")
     arguments = parser.parse_args(argv)
 
     run_folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/ramp_slices")).resolve()
