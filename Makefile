@@ -1,8 +1,10 @@
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+COMPARE_REV ?= 8ceab37
+COMPARED := subtractor select ota cmfb feedback comparator
 
-.PHONY: all setup netlists logic test ramp bootstrap signoff clean
+.PHONY: all setup netlists logic test ramp bootstrap signoff compare-schematics clean
 
 all: netlists logic
 
@@ -44,6 +46,10 @@ bootstrap: all
 
 signoff: all
 	signoff run signoff/adc.toml
+
+# netlists of the redrawn cells at COMPARE_REV against the work tree, by netgen
+compare-schematics:
+	python3 scripts/compare_schematics.py --rev $(COMPARE_REV) $(COMPARED)
 
 clean:
 	rm -rf build
