@@ -47,7 +47,7 @@ bootstrap: all
 signoff: all
 	signoff run signoff/adc.toml
 
-# netlists of the redrawn cells at COMPARE_REV against the work tree, by netgen
+# netgen compares each listed cell at COMPARE_REV with the work tree, run by hand
 compare-schematics:
 	python3 scripts/compare_schematics.py --rev $(COMPARE_REV) $(COMPARED)
 

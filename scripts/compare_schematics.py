@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Compare the netlists of leaf cells at a git revision with those of the work tree."""
 import argparse
 import os
 import pathlib
