@@ -1,8 +1,10 @@
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+COMPARE_REV ?= 8ceab37
+COMPARED := subtractor select ota cmfb feedback comparator
 
-.PHONY: all setup netlists logic test ramp bootstrap signoff clean
+.PHONY: all setup netlists logic test ramp bootstrap signoff compare-schematics clean
 
 all: netlists logic
 
@@ -44,6 +46,10 @@ bootstrap: all
 
 signoff: all
 	signoff run signoff/adc.toml
+
+# netgen compares each listed cell at COMPARE_REV with the work tree, run by hand
+compare-schematics:
+	python3 scripts/compare_schematics.py --rev $(COMPARE_REV) $(COMPARED)
 
 clean:
 	rm -rf build
