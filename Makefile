@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 COMPARE_REV ?= 8ceab37
 COMPARED := subtractor select ota cmfb feedback comparator
 
-.PHONY: all setup netlists logic test ramp bootstrap signoff compare-schematics clean
+.PHONY: all setup netlists logic test ramp mismatch bootstrap signoff compare-schematics clean
 
 all: netlists logic
 
@@ -34,6 +34,11 @@ test: setup all
 
 ramp: setup all
 	signoff sim signoff/adc.toml ramp --corner tt
+
+# three fixed mismatch seeds of the typical ramp, one seed at a time, outside CI
+mismatch: setup all
+	signoff sim benches/mismatch.toml ramp --corner tt -j 1 --out build/mismatch > build/mismatch.log 2>&1; \
+	    status=$$?; cat build/mismatch.log; exit $$status
 
 # the bootstrap's oxide check has no locked row, so signoff run leaves it out
 bootstrap: all

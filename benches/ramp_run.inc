@@ -60,7 +60,7 @@ rpower power 0 1meg
 .control
 set num_threads=1
 save vinp vinn xdut.ph1e d0 d1 d2 d3 d4 d5 d6 vdd power
-tran 0.5n $&tstop
+tran 1n $&tstop
 let vin = v(vinp) - v(vinn)
 let ph1e = v(xdut.ph1e)
 let supply = v(vdd)

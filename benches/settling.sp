@@ -18,6 +18,7 @@ ibias 0 ibias 20u
 rbias ibias 0 1meg
 cbias ibias 0 0.2p
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 ladder
+xflash_ladder vrefp vrefn ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 ft31 0 ladder
 xbias ibias vbn vcmi vdd 0 vbp vcp vcn vbn_ota vbcm bias
 
 * PHASES
@@ -57,37 +58,38 @@ xres busp busn t2 t6 t10 t14 t18 t22 t26 t30 vcmi vcm ph1e ph1eb ph1 ph1b ampr a
 + selin0 selin1 selin2 selin3 selin4 selin5 selin6 selin7 resp resn vbp vcp vcn vbn_ota vbcm vdd 0 residue_path
 
 * FINE FLASH LOAD
-xf1 resp resn t1 t31 pt ptb pa pab strfo f1 vbn vdd 0 comparator
-xf2 resp resn t2 t30 pt ptb pa pab strfo f2 vbn vdd 0 comparator
-xf3 resp resn t3 t29 pt ptb pa pab strfo f3 vbn vdd 0 comparator
-xf4 resp resn t4 t28 pt ptb pa pab strfo f4 vbn vdd 0 comparator
-xf5 resp resn t5 t27 pt ptb pa pab strfo f5 vbn vdd 0 comparator
-xf6 resp resn t6 t26 pt ptb pa pab strfo f6 vbn vdd 0 comparator
-xf7 resp resn t7 t25 pt ptb pa pab strfo f7 vbn vdd 0 comparator
-xf8 resp resn t8 t24 pt ptb pa pab strfo f8 vbn vdd 0 comparator
-xf9 resp resn t9 t23 pt ptb pa pab strfo f9 vbn vdd 0 comparator
-xf10 resp resn t10 t22 pt ptb pa pab strfo f10 vbn vdd 0 comparator
-xf11 resp resn t11 t21 pt ptb pa pab strfo f11 vbn vdd 0 comparator
-xf12 resp resn t12 t20 pt ptb pa pab strfo f12 vbn vdd 0 comparator
-xf13 resp resn t13 t19 pt ptb pa pab strfo f13 vbn vdd 0 comparator
-xf14 resp resn t14 t18 pt ptb pa pab strfo f14 vbn vdd 0 comparator
-xf15 resp resn t15 t17 pt ptb pa pab strfo f15 vbn vdd 0 comparator
-xf16 resp resn t16 t16 pt ptb pa pab strfo f16 vbn vdd 0 comparator
-xf17 resp resn t17 t15 pt ptb pa pab strfo f17 vbn vdd 0 comparator
-xf18 resp resn t18 t14 pt ptb pa pab strfo f18 vbn vdd 0 comparator
-xf19 resp resn t19 t13 pt ptb pa pab strfo f19 vbn vdd 0 comparator
-xf20 resp resn t20 t12 pt ptb pa pab strfo f20 vbn vdd 0 comparator
-xf21 resp resn t21 t11 pt ptb pa pab strfo f21 vbn vdd 0 comparator
-xf22 resp resn t22 t10 pt ptb pa pab strfo f22 vbn vdd 0 comparator
-xf23 resp resn t23 t9 pt ptb pa pab strfo f23 vbn vdd 0 comparator
-xf24 resp resn t24 t8 pt ptb pa pab strfo f24 vbn vdd 0 comparator
-xf25 resp resn t25 t7 pt ptb pa pab strfo f25 vbn vdd 0 comparator
-xf26 resp resn t26 t6 pt ptb pa pab strfo f26 vbn vdd 0 comparator
-xf27 resp resn t27 t5 pt ptb pa pab strfo f27 vbn vdd 0 comparator
-xf28 resp resn t28 t4 pt ptb pa pab strfo f28 vbn vdd 0 comparator
-xf29 resp resn t29 t3 pt ptb pa pab strfo f29 vbn vdd 0 comparator
-xf30 resp resn t30 t2 pt ptb pa pab strfo f30 vbn vdd 0 comparator
-xf31 resp resn t31 t1 pt ptb pa pab strfo f31 vbn vdd 0 comparator
+* on the flash ladder, as in the converter
+xf1 resp resn ft1 ft31 pt ptb pa pab strfo f1 vbn vdd 0 comparator
+xf2 resp resn ft2 ft30 pt ptb pa pab strfo f2 vbn vdd 0 comparator
+xf3 resp resn ft3 ft29 pt ptb pa pab strfo f3 vbn vdd 0 comparator
+xf4 resp resn ft4 ft28 pt ptb pa pab strfo f4 vbn vdd 0 comparator
+xf5 resp resn ft5 ft27 pt ptb pa pab strfo f5 vbn vdd 0 comparator
+xf6 resp resn ft6 ft26 pt ptb pa pab strfo f6 vbn vdd 0 comparator
+xf7 resp resn ft7 ft25 pt ptb pa pab strfo f7 vbn vdd 0 comparator
+xf8 resp resn ft8 ft24 pt ptb pa pab strfo f8 vbn vdd 0 comparator
+xf9 resp resn ft9 ft23 pt ptb pa pab strfo f9 vbn vdd 0 comparator
+xf10 resp resn ft10 ft22 pt ptb pa pab strfo f10 vbn vdd 0 comparator
+xf11 resp resn ft11 ft21 pt ptb pa pab strfo f11 vbn vdd 0 comparator
+xf12 resp resn ft12 ft20 pt ptb pa pab strfo f12 vbn vdd 0 comparator
+xf13 resp resn ft13 ft19 pt ptb pa pab strfo f13 vbn vdd 0 comparator
+xf14 resp resn ft14 ft18 pt ptb pa pab strfo f14 vbn vdd 0 comparator
+xf15 resp resn ft15 ft17 pt ptb pa pab strfo f15 vbn vdd 0 comparator
+xf16 resp resn ft16 ft16 pt ptb pa pab strfo f16 vbn vdd 0 comparator
+xf17 resp resn ft17 ft15 pt ptb pa pab strfo f17 vbn vdd 0 comparator
+xf18 resp resn ft18 ft14 pt ptb pa pab strfo f18 vbn vdd 0 comparator
+xf19 resp resn ft19 ft13 pt ptb pa pab strfo f19 vbn vdd 0 comparator
+xf20 resp resn ft20 ft12 pt ptb pa pab strfo f20 vbn vdd 0 comparator
+xf21 resp resn ft21 ft11 pt ptb pa pab strfo f21 vbn vdd 0 comparator
+xf22 resp resn ft22 ft10 pt ptb pa pab strfo f22 vbn vdd 0 comparator
+xf23 resp resn ft23 ft9 pt ptb pa pab strfo f23 vbn vdd 0 comparator
+xf24 resp resn ft24 ft8 pt ptb pa pab strfo f24 vbn vdd 0 comparator
+xf25 resp resn ft25 ft7 pt ptb pa pab strfo f25 vbn vdd 0 comparator
+xf26 resp resn ft26 ft6 pt ptb pa pab strfo f26 vbn vdd 0 comparator
+xf27 resp resn ft27 ft5 pt ptb pa pab strfo f27 vbn vdd 0 comparator
+xf28 resp resn ft28 ft4 pt ptb pa pab strfo f28 vbn vdd 0 comparator
+xf29 resp resn ft29 ft3 pt ptb pa pab strfo f29 vbn vdd 0 comparator
+xf30 resp resn ft30 ft2 pt ptb pa pab strfo f30 vbn vdd 0 comparator
+xf31 resp resn ft31 ft1 pt ptb pa pab strfo f31 vbn vdd 0 comparator
 * outputs into the logic's inputs and their wire
 cf1 f1 0 20f
 cf2 f2 0 20f

@@ -53,7 +53,7 @@ cdvalid dvalid 0 20f
 .control
 set num_threads=1
 save vinp vinn xdut.ph1e d0 d1 d2 d3 d4 d5 d6 vdd
-tran 0.5n $&tstop uic
+tran 1n $&tstop uic
 let vin = v(vinp) - v(vinn)
 let ph1e = v(xdut.ph1e)
 let supply = v(vdd)
