@@ -2,9 +2,9 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all setup netlists logic test ramp bootstrap signoff clean
+.PHONY: all setup netlists logic layout test ramp bootstrap signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -13,6 +13,15 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(dir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Magic carries on past a failed script line, so only a fresh GDS counts
+layout: build/layout/residue_path.gds
+
+build/layout/residue_path.gds: layout/residue_path.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/residue_path.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
 logic: build/logic/adc_logic.vvp build/logic/logic_tb.vvp
 
