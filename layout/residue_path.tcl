@@ -115,6 +115,7 @@ proc channel {name bottom nets {pitch 0.6}} {
     global channels shields
     set y [expr {$bottom + 0.8}]
     foreach net $nets {
+        if {$net eq "."} { set y [expr {$y + $pitch}]; continue }
         if {$net eq "-"} { set net VSS@[incr shields] }
         dict set channels $name $net [list $y 1e9 -1e9]
         set y [expr {$y + $pitch}]
@@ -317,8 +318,9 @@ proc mim {cx cy} {
 }
 
 # A column of two units (or one at mid-height) with its top plate on the inner channel and its
-# bottom plate on the bus channel; a dummy column has both plates tied and no exit.
-proc column {cx ya count top bottom} {
+# bottom plate on the bus channel, or beside the top plate on the inner channel ("up"); a dummy
+# column has both plates tied and no exit.
+proc column {cx ya count top bottom {up 0}} {
     global inner bus
     if {$count == 1} {
         mim $cx $ya
@@ -327,7 +329,7 @@ proc column {cx ya count top bottom} {
         mim $cx [expr {$ya - 2.9}]
         mim $cx [expr {$ya + 2.9}]
         rect metal3 [expr {$cx - 2.59}] [expr {$ya - 5.49}] [expr {$cx + 2.59}] [expr {$ya + 5.49}]
-        rect metal4 [expr {$cx - 1.0}] [expr {$ya - 2.9}] [expr {$cx + 1.0}] [expr {$ya + 2.9}]
+        rect metal4 [expr {$cx - 0.6}] [expr {$ya - 2.9}] [expr {$cx + 0.6}] [expr {$ya + 2.9}]
         set low [expr {$ya - 5.49}]
     }
     if {$top eq ""} {
@@ -335,9 +337,16 @@ proc column {cx ya count top bottom} {
         return
     }
     set ty [track $inner $top $cx]
-    rect metal4 [expr {$cx - 1.0}] $ya [expr {$cx + 1.0}] [expr {$ty + 0.25}]
+    rect metal4 [expr {$cx - 0.6}] $ya [expr {$cx + 0.6}] [expr {$ty + 0.25}]
     via3 $cx $ty
     via2 $cx $ty
+    if {$up} {
+        set bx [expr {$cx + 2.05}]
+        set by [track $inner $bottom $bx]
+        rect metal3 [expr {$bx - 0.4}] [expr {2 * $ya - $low - 0.1}] [expr {$bx + 0.4}] [expr {$by + 0.25}]
+        via2 $bx $by
+        return
+    }
     set by [track $bus $bottom $cx]
     rect metal3 [expr {$cx - 0.5}] [expr {$by - 0.25}] [expr {$cx + 0.5}] $low
     via2 $cx $by
@@ -352,10 +361,10 @@ proc pin {net layer x y} {
 }
 
 # NETS OF EACH CHANNEL
-# Every inner node, each RA output and each folding node runs between shield tracks: an
-# unselected subtractor's inner node moves when AMP shorts its plates and would couple into the
-# selected one, and the OTA's differential nodes would load each other twice over. The summing
-# nodes take the tracks nearest their switches and stay short.
+# Every inner node runs between shield tracks ("-"), since an unselected subtractor's inner node
+# moves when AMP shorts its plates and would couple into the selected one. The RA outputs and
+# the folding nodes keep two empty tracks (".") from their twins and other nets instead, which
+# loads them less than a shield. The summing nodes take the tracks nearest their switches.
 
 set innerp {}
 set innern {}
@@ -372,18 +381,18 @@ for {set j 0} {$j < 8} {incr j} {
 set taps [lrange [lsort -unique -dictionary $taps] 0 end]
 
 set nets(b_g) {PH1 PH1B AMPS AMPSB AMPR AMPRB}
-set nets(b) [concat {VDD VSS VCM RP1 RN1} $taps $refs {BUSP BUSN - RESP - RESN}]
+set nets(b) [concat {VDD VSS} $taps $refs {BUSP BUSN}]
 set nets(i) {}
 foreach net $innerp { lappend nets(i) $net - }
-lappend nets(i) VSS VDD VBCM CMC RP2 RN2 -
+lappend nets(i) VSS VDD . RESP . . RESN . VCM RP1 RN1 VBCM CMC RP2 RN2 -
 foreach net $innern { lappend nets(i) $net - }
-lappend nets(i) SUMP VCMI SUMN
+lappend nets(i) SUMP VCMI SUMN -
 set nets(t_g) [concat {PH1E} $sels {AMPR AMPRB}]
-set nets(on_sd) {VSS FN - FP - RESN - RESP}
+set nets(on_sd) {VSS FN . . FP . . RESN . . RESP}
 set nets(on_g) {VBN_OTA VCN}
-set nets(op2_sd) {TAIL FN - FP}
-set nets(op2_g) {SUMN SUMP}
-set nets(op1_sd) {VDD TAIL XN XP - RESN - RESP}
+set nets(op2_sd) {TAIL FN . . FP}
+set nets(op2_g) {- SUMN - SUMP -}
+set nets(op1_sd) {VDD TAIL XN . XP . . RESN . . RESP}
 set nets(op1_g) {VBP VBCM CMC VCP}
 set nets(sn_sd) VSS
 set nets(sn_g) AMPS
@@ -435,7 +444,7 @@ foreach device {A B B A} {
 }
 lappend rows(op1) {tap n VDD} endwell
 
-# reference switches, bus short, output reset and the CMFB's output side, below the array
+# reference switches and bus short, below the array
 set rows(b) {}
 for {set j 0} {$j < 8} {incr j} {
     set tapp T[expr {2 + 4 * $j}]
@@ -448,34 +457,39 @@ for {set j 0} {$j < 8} {incr j} {
         [list mos pl 4 0.35 1 PH1B [list REFN$j $tapp]] {tap n VDD} endwell {gap 12}
     if {$j == 3} {
         lappend rows(b) {mos nl 4 0.15 1 AMPS {BUSP BUSN}} {mos nl 4 0.15 1 AMPS {BUSP BUSN}} {tap p VSS} \
-            well {mos pl 4 0.35 4 AMPSB {BUSP BUSN BUSP BUSN BUSP}} {tap n VDD} endwell {gap 4} \
-            {mos nl 2 0.15 1 AMPRB {RESP RESN}} {mos nl 1 0.15 1 AMPRB {RESP VCM}} \
-            {mos nl 1 0.15 1 AMPRB {VCM RESN}} {tap p VSS} well \
-            {mos pl 4 0.35 1 AMPR {RESP RESN}} {mos pl 2 0.35 1 AMPR {RESP VCM}} \
-            {mos pl 2 0.35 1 AMPR {VCM RESN}} {tap n VDD} endwell {gap 12}
+            well {mos pl 4 0.35 4 AMPSB {BUSP BUSN BUSP BUSN BUSP}} {tap n VDD} endwell {gap 12}
     }
 }
-lappend rows(b) {mos nl 0.84 0.15 1 AMPRB {RP1 VCM}} {mos nl 0.84 0.15 1 AMPR {RP1 RESP}} \
-    {mos nl 0.84 0.15 1 AMPR {RESN RN1}} {mos nl 0.84 0.15 1 AMPRB {VCM RN1}} {tap p VSS} well \
-    {mos pl 1.68 0.35 1 AMPR {RP1 VCM}} {mos pl 1.68 0.35 1 AMPRB {RP1 RESP}} \
-    {mos pl 1.68 0.35 1 AMPRB {RESN RN1}} {mos pl 1.68 0.35 1 AMPR {VCM RN1}} {tap n VDD} endwell
 
-# inner-node switches and the summing-node reset above the array, gathered at its centre so
-# that the summing nodes stay short
-set rows(t) {}
-foreach j {0 1 2 3 f 4 5 6 7} {
-    if {$j eq "f"} {
-        lappend rows(t) {mos n 1 0.15 1 AMPRB {SUMP VCMI}} {mos n 1 0.15 1 AMPRB {VCMI SUMN}} {tap p VSS}
-        continue
-    }
-    lappend rows(t) [list mos n 1 0.15 1 PH1E [list INNERP$j VCMI]] \
+# inner-node switches and the RA reset above the array, gathered at its centre so that the
+# summing nodes stay short; the right half mirrors the left with P and N exchanged, so clock
+# lines couple alike into both summing nodes
+set rows(tl) {}
+set rows(tr) {}
+for {set j 0} {$j < 4} {incr j} {
+    lappend rows(tl) [list mos n 1 0.15 1 PH1E [list INNERP$j VCMI]] \
         [list mos n 1 0.15 1 SEL$j [list INNERP$j SUMP]] \
         [list mos n 1 0.15 1 SEL$j [list SUMN INNERN$j]] \
         [list mos n 1 0.15 1 PH1E [list VCMI INNERN$j]] {tap p VSS}
 }
+for {set j 4} {$j < 8} {incr j} {
+    lappend rows(tr) {tap p VSS} [list mos n 1 0.15 1 PH1E [list INNERN$j VCMI]] \
+        [list mos n 1 0.15 1 SEL$j [list INNERN$j SUMN]] \
+        [list mos n 1 0.15 1 SEL$j [list SUMP INNERP$j]] \
+        [list mos n 1 0.15 1 PH1E [list VCMI INNERP$j]]
+}
+set rows(tf) {well {tap n VDD} {mos pl 2 0.35 1 AMPR {RESP RESN}} {mos pl 2 0.35 1 AMPR {VCM RESP}} endwell \
+    {tap p VSS} {mos nl 1 0.15 1 AMPRB {VCM RESP}} {mos n 1 0.15 1 AMPRB {VCMI SUMP}} \
+    {mos nl 2 0.15 1 AMPRB {RESP RESN}} \
+    {mos n 1 0.15 1 AMPRB {SUMN VCMI}} {mos nl 1 0.15 1 AMPRB {RESN VCM}} {tap p VSS} \
+    well {mos pl 2 0.35 1 AMPR {RESN VCM}} {mos pl 2 0.35 1 AMPR {RESN RESP}} {tap n VDD} endwell}
 
-# the CMFB's reference side, above its capacitors
-set rows(c) {{mos nl 0.84 0.15 1 AMPRB {RP2 VBCM}} {mos nl 0.84 0.15 1 AMPR {RP2 CMC}} \
+# the CMFB's switches, above its capacitors
+set rows(c) {{mos nl 0.84 0.15 1 AMPRB {RP1 VCM}} {mos nl 0.84 0.15 1 AMPR {RP1 RESP}} \
+    {mos nl 0.84 0.15 1 AMPR {RESN RN1}} {mos nl 0.84 0.15 1 AMPRB {VCM RN1}} {tap p VSS} well \
+    {mos pl 1.68 0.35 1 AMPR {RP1 VCM}} {mos pl 1.68 0.35 1 AMPRB {RP1 RESP}} \
+    {mos pl 1.68 0.35 1 AMPRB {RESN RN1}} {mos pl 1.68 0.35 1 AMPR {VCM RN1}} {tap n VDD} endwell {gap 2} \
+    {mos nl 0.84 0.15 1 AMPRB {RP2 VBCM}} {mos nl 0.84 0.15 1 AMPR {RP2 CMC}} \
     {mos nl 0.84 0.15 1 AMPR {CMC RN2}} {mos nl 0.84 0.15 1 AMPRB {VBCM RN2}} {tap p VSS} well \
     {mos pl 1.68 0.35 1 AMPR {RP2 VBCM}} {mos pl 1.68 0.35 1 AMPRB {RP2 CMC}} \
     {mos pl 1.68 0.35 1 AMPRB {CMC RN2}} {mos pl 1.68 0.35 1 AMPR {VBCM RN2}} {tap n VDD} endwell}
@@ -518,9 +532,9 @@ set y [channel b $y $nets(b)]
 set array_middle [expr {$y + 0.8 + 5.49}]
 set y [expr {$array_middle + 5.49 + 0.8}]
 set y [channel i $y $nets(i) 0.9]
-set y [plain t [concat $rows(t) $rows(c)] $y]
+set y [plain t [concat $rows(tl) $rows(tf) $rows(tr) $rows(c)] $y]
 set y [channel t_g $y $nets(t_g)]
-set y [channel op2_g $y $nets(op2_g) 1.5]
+set y [channel op2_g $y $nets(op2_g) 0.9]
 set y [flipped op2 $rows(op2) $y]
 set y [channel op2_sd $y $nets(op2_sd)]
 set y [channel on_sd $y $nets(on_sd)]
@@ -544,8 +558,8 @@ set middle [expr {([column_x 0] + [column_x 1]) / 2.0}]
 # MIM array: k = 0 is Cf_P and k = 1 is Cf_N
 column [column_x -33] $array_middle 2 "" ""
 column [column_x 34] $array_middle 2 "" ""
-column [column_x 0] $array_middle 1 SUMP RESP
-column [column_x 1] $array_middle 1 SUMN RESN
+column [column_x 0] $array_middle 1 SUMP RESP 1
+column [column_x 1] $array_middle 1 SUMN RESN 1
 for {set j 0} {$j < 8} {incr j} {
     foreach {m plate} [list [expr {2 * $j + 1}] BUS [expr {2 * $j + 2}] REF] {
         set bottom_p [expr {$plate eq "BUS" ? "BUSP" : "REFP$j"}]
@@ -558,22 +572,28 @@ for {set j 0} {$j < 8} {incr j} {
 }
 
 # CMFB capacitors beyond the array's right dummy
-column [column_x 35] $array_middle 1 CMC RESP
-column [column_x 36] $array_middle 1 CMC RESN
-column [column_x 37] $array_middle 2 RP2 RP1
-column [column_x 38] $array_middle 2 RN2 RN1
+column [column_x 35] $array_middle 1 CMC RESP 1
+column [column_x 36] $array_middle 1 CMC RESN 1
+column [column_x 37] $array_middle 2 RP2 RP1 1
+column [column_x 38] $array_middle 2 RN2 RN1 1
 column [column_x 39] $array_middle 2 "" ""
 
 # switch rows
 row $start $level(b) 1 b b_g $rows(b)
-row [expr {$middle - [row_width $rows(t)] / 2.0}] $level(t) 0 i t_g $rows(t)
+set width [row_width $rows(tf)]
+set x [expr {$middle - $width / 2.0}]
+row $x $level(t) 0 i t_g $rows(tf)
+set sump_x [expr {$x - 2.0}]
+set sumn_x [expr {$x + $width + 2.0 - 0.7}]
+row [expr {$sump_x - 2.0 + 0.7 - [row_width $rows(tl)]}] $level(t) 0 i t_g $rows(tl)
+row [expr {$sumn_x + 2.0}] $level(t) 0 i t_g $rows(tr)
 set x [row [expr {[column_x 35] - 2.0}] $level(t) 0 i t_g $rows(c)]
 set x [jumper_from CMC [expr {$x + 0.5}] {i op1_g}]
 jumper_from VBCM [expr {$x + 1.0}] {i op1_g}
 
 # select drivers
 for {set j 0} {$j < 8} {incr j} {
-    set x [expr {$start + 10.0 + 56.0 * $j}]
+    set x [expr {$j < 4 ? $start + 10.0 + 20.0 * $j : [column_x 22] + 20.0 * ($j - 4)}]
     set x1 [row $x $level(sn) 0 sn_sd sn_g $rows(sn$j)]
     set x2 [row $x $level(sp) 0 sp_sd sp_g $rows(sp$j)]
     set x [expr {max($x1, $x2) + 0.5}]
@@ -587,14 +607,14 @@ foreach name {on op2 op1} {
     set ends($name) [row [expr {$middle - [row_width $rows($name)] / 2.0}] $level($name) [expr {$name eq "op2"}] \
         ${name}_sd ${name}_g $rows($name)]
 }
-jumper SUMP [expr {$middle - 3.2 - 0.5}] {i op2_g}
-jumper SUMN [expr {$middle + 3.2 + 0.5}] {i op2_g}
+jumper SUMP $sump_x {i op2_g}
+jumper SUMN $sumn_x {i op2_g}
 set x [expr {max($ends(on), $ends(op2), $ends(op1)) + 1.0}]
 set x [jumper_from FN $x {on_sd op2_sd}]
 set x [jumper_from FP [expr {$x + 1.0}] {on_sd op2_sd}]
 set x [jumper_from TAIL [expr {$x + 1.0}] {op2_sd op1_sd}]
-set x [jumper_from RESN [expr {$x + 1.0}] {on_sd op1_sd}]
-jumper_from RESP [expr {$x + 1.5}] {on_sd op1_sd}
+set x [jumper_from RESN [expr {$x + 1.0}] {i on_sd op1_sd}]
+jumper_from RESP [expr {$x + 1.5}] {i on_sd op1_sd}
 
 # spines between the regions, left of everything
 set x 1.0
@@ -609,9 +629,6 @@ foreach {net names} {
     set x [expr {$x + 1.5}]
 }
 
-# RA outputs at the right end, where the CMFB sits
-set x [jumper_from RESN [expr {[column_x 39] + 4.0}] {b op1_sd}]
-jumper_from RESP [expr {$x + 1.5}] {b op1_sd}
 
 tie_shields 1.0
 draw_tracks
