@@ -6,7 +6,8 @@
 #   on even columns mirrored about Cf_P (column 0), N groups on odd columns mirrored about Cf_N
 #   (column 1), and Cf sits at mid-height between the two rows. Every group thus shares its Cf's
 #   centroid, so linear gradients cancel in Cs/Cf and Cr/Cf. P and N columns interleave, so both
-#   halves see the same array. One dummy column closes each end.
+#   halves see the same array. The CMFB capacitors take two slots on each side of the Cf pair,
+#   which moves both halves of the array apart alike. One dummy column closes each end.
 # - OTA. The input pair is four two-finger devices a side in ABBAABBA order in its own well on the
 #   tail; the folding current sources are interleaved finger by finger (ABBA); the cascodes and
 #   the PMOS loads are ABBA too.
@@ -181,9 +182,16 @@ proc clear {x names} {
     return 1
 }
 
-# a jumper at the first free place right of x
+# a jumper at the first free place right of x; one from the inner channel runs between two
+# array columns, clear of their via stacks
 proc jumper_from {net x names} {
-    while {![clear $x $names]} { set x [expr {$x + 1.0}] }
+    global left unit
+    set step 1.0
+    if {"i" in $names} {
+        set step $unit
+        set x [expr {$left + $unit / 2.0 + ceil(($x - $left - $unit / 2.0) / $unit) * $unit}]
+    }
+    while {![clear $x $names]} { set x [expr {$x + $step}] }
     jumper $net $x $names
     return $x
 }
@@ -461,38 +469,47 @@ for {set j 0} {$j < 8} {incr j} {
     }
 }
 
-# inner-node switches and the RA reset above the array, gathered at its centre so that the
-# summing nodes stay short; the right half mirrors the left with P and N exchanged, so clock
-# lines couple alike into both summing nodes
+# inner-node switches and the RA reset above the array: the select switches gather at the centre
+# so that the summing nodes stay short, and the right half mirrors the left with P and N
+# exchanged, so clock lines couple alike into both summing nodes
 set rows(tl) {}
 set rows(tr) {}
+set rows(sl) {}
+set rows(sr) {}
 for {set j 0} {$j < 4} {incr j} {
+    set k [expr {$j + 4}]
     lappend rows(tl) [list mos n 1 0.15 1 PH1E [list INNERP$j VCMI]] \
-        [list mos n 1 0.15 1 SEL$j [list INNERP$j SUMP]] \
-        [list mos n 1 0.15 1 SEL$j [list SUMN INNERN$j]] \
         [list mos n 1 0.15 1 PH1E [list VCMI INNERN$j]] {tap p VSS}
+    lappend rows(tr) {tap p VSS} [list mos n 1 0.15 1 PH1E [list INNERP$k VCMI]] \
+        [list mos n 1 0.15 1 PH1E [list VCMI INNERN$k]]
+    lappend rows(sl) [list mos n 1 0.15 1 SEL$j [list INNERP$j SUMP]] \
+        [list mos n 1 0.15 1 SEL$j [list SUMN INNERN$j]] {tap p SHIELD}
+    lappend rows(sr) {tap p SHIELD} [list mos n 1 0.15 1 SEL$k [list INNERP$k SUMP]] \
+        [list mos n 1 0.15 1 SEL$k [list SUMN INNERN$k]]
 }
-for {set j 4} {$j < 8} {incr j} {
-    lappend rows(tr) {tap p VSS} [list mos n 1 0.15 1 PH1E [list INNERN$j VCMI]] \
-        [list mos n 1 0.15 1 SEL$j [list INNERN$j SUMN]] \
-        [list mos n 1 0.15 1 SEL$j [list SUMP INNERP$j]] \
-        [list mos n 1 0.15 1 PH1E [list VCMI INNERP$j]]
-}
-set rows(tf) {well {tap n VDD} {mos pl 2 0.35 1 AMPR {RESP RESN}} {mos pl 2 0.35 1 AMPR {VCM RESP}} endwell \
-    {tap p VSS} {mos nl 1 0.15 1 AMPRB {VCM RESP}} {mos n 1 0.15 1 AMPRB {VCMI SUMP}} \
-    {mos nl 2 0.15 1 AMPRB {RESP RESN}} \
-    {mos n 1 0.15 1 AMPRB {SUMN VCMI}} {mos nl 1 0.15 1 AMPRB {RESN VCM}} {tap p VSS} \
-    well {mos pl 2 0.35 1 AMPR {RESN VCM}} {mos pl 2 0.35 1 AMPR {RESN RESP}} {tap n VDD} endwell}
 
-# the CMFB's switches, above its capacitors
-set rows(c) {{mos nl 0.84 0.15 1 AMPRB {RP1 VCM}} {mos nl 0.84 0.15 1 AMPR {RP1 RESP}} \
-    {mos nl 0.84 0.15 1 AMPR {RESN RN1}} {mos nl 0.84 0.15 1 AMPRB {VCM RN1}} {tap p VSS} well \
-    {mos pl 1.68 0.35 1 AMPR {RP1 VCM}} {mos pl 1.68 0.35 1 AMPRB {RP1 RESP}} \
-    {mos pl 1.68 0.35 1 AMPRB {RESN RN1}} {mos pl 1.68 0.35 1 AMPR {VCM RN1}} {tap n VDD} endwell {gap 2} \
-    {mos nl 0.84 0.15 1 AMPRB {RP2 VBCM}} {mos nl 0.84 0.15 1 AMPR {RP2 CMC}} \
-    {mos nl 0.84 0.15 1 AMPR {CMC RN2}} {mos nl 0.84 0.15 1 AMPRB {VBCM RN2}} {tap p VSS} well \
-    {mos pl 1.68 0.35 1 AMPR {RP2 VBCM}} {mos pl 1.68 0.35 1 AMPRB {RP2 CMC}} \
-    {mos pl 1.68 0.35 1 AMPRB {CMC RN2}} {mos pl 1.68 0.35 1 AMPR {VBCM RN2}} {tap n VDD} endwell}
+# centre of that row: the RA reset and the CMFB's switches, the N half mirroring the P half
+proc mirror {items} {
+    set swap {RESP RESN RESN RESP RP1 RN1 RN1 RP1 RP2 RN2 RN2 RP2 SUMP SUMN SUMN SUMP}
+    set out {}
+    foreach item [lreverse $items] {
+        switch [lindex $item 0] {
+            well { lappend out endwell }
+            endwell { lappend out well }
+            mos { lappend out [lreplace $item 6 6 [lmap net [lreverse [lindex $item 6]] {string map $swap $net}]] }
+            default { lappend out $item }
+        }
+    }
+    return $out
+}
+set half {well {tap n VDD} {mos pl 1.68 0.35 1 AMPR {VCM RP1}} {mos pl 1.68 0.35 1 AMPRB {RESP RP1}} \
+    {mos pl 1.68 0.35 1 AMPR {VBCM RP2}} {mos pl 1.68 0.35 1 AMPRB {CMC RP2}} \
+    {mos pl 2 0.35 1 AMPR {VCM RESP}} {mos pl 2 0.35 1 AMPR {RESP RESN}} endwell {tap p VSS} \
+    {mos nl 0.84 0.15 1 AMPRB {VCM RP1}} {mos nl 0.84 0.15 1 AMPR {RESP RP1}} \
+    {mos nl 0.84 0.15 1 AMPRB {VBCM RP2}} {mos nl 0.84 0.15 1 AMPR {CMC RP2}} \
+    {mos nl 1 0.15 1 AMPRB {VCM RESP}} {mos n 1 0.15 1 AMPRB {VCMI SUMP}}}
+set rows(tf) [concat $half {{gap 1.3}} $rows(sl) {{mos nl 2 0.15 1 AMPRB {RESP RESN}} {tap p SHIELD}} $rows(sr) \
+    [mirror [concat {{gap 1.3}} $half]]]
 
 # select drivers, one group a subtractor
 set sn_items {}
@@ -532,7 +549,15 @@ set y [channel b $y $nets(b)]
 set array_middle [expr {$y + 0.8 + 5.49}]
 set y [expr {$array_middle + 5.49 + 0.8}]
 set y [channel i $y $nets(i) 0.9]
-set y [plain t [concat $rows(tl) $rows(tf) $rows(tr) $rows(c)] $y]
+
+# taps between the select switches reach the lowest shield, so they screen the inner nodes'
+# stubs for their whole length
+set lowest 1e9
+dict for {net span} [dict get $channels i] {
+    if {[string match VSS@* $net] && [lindex $span 0] < $lowest} { set lowest [lindex $span 0]; set shield $net }
+}
+set rows(tf) [string map [list SHIELD $shield] $rows(tf)]
+set y [plain t [concat $rows(tl) $rows(tf) $rows(tr)] $y]
 set y [channel t_g $y $nets(t_g)]
 set y [channel op2_g $y $nets(op2_g) 0.9]
 set y [flipped op2 $rows(op2) $y]
@@ -552,7 +577,12 @@ set y [channel sp_g $y $nets(sp_g)]
 
 set start 14.0
 set left [expr {$start + 3.0}]
-proc column_x {k} { global left unit; return [expr {$left + ($k + 33) * $unit}] }
+# two slots on each side of the Cf pair hold the CMFB capacitors
+proc column_x {k} {
+    global left unit
+    set slot [expr {$k < 0 ? $k + 33 : ($k < 2 ? $k + 35 : $k + 37)}]
+    return [expr {$left + $slot * $unit}]
+}
 set middle [expr {([column_x 0] + [column_x 1]) / 2.0}]
 
 # MIM array: k = 0 is Cf_P and k = 1 is Cf_N
@@ -571,24 +601,22 @@ for {set j 0} {$j < 8} {incr j} {
     }
 }
 
-# CMFB capacitors beyond the array's right dummy
-column [column_x 35] $array_middle 1 CMC RESP 1
-column [column_x 36] $array_middle 1 CMC RESN 1
-column [column_x 37] $array_middle 2 RP2 RP1 1
-column [column_x 38] $array_middle 2 RN2 RN1 1
-column [column_x 39] $array_middle 2 "" ""
+# CMFB capacitors beside the Cf pair, in mirrored slots
+column [expr {[column_x 0] - 2 * $unit}] $array_middle 2 RP2 RP1 1
+column [expr {[column_x 0] - $unit}] $array_middle 1 CMC RESP 1
+column [expr {[column_x 1] + $unit}] $array_middle 1 CMC RESN 1
+column [expr {[column_x 1] + 2 * $unit}] $array_middle 2 RN2 RN1 1
 
 # switch rows
 row $start $level(b) 1 b b_g $rows(b)
-set width [row_width $rows(tf)]
+set width [expr {[row_width $rows(tf)] - 0.7}]
 set x [expr {$middle - $width / 2.0}]
 row $x $level(t) 0 i t_g $rows(tf)
-set sump_x [expr {$x - 2.0}]
-set sumn_x [expr {$x + $width + 2.0 - 0.7}]
-row [expr {$sump_x - 2.0 + 0.7 - [row_width $rows(tl)]}] $level(t) 0 i t_g $rows(tl)
-row [expr {$sumn_x + 2.0}] $level(t) 0 i t_g $rows(tr)
-set x [row [expr {[column_x 35] - 2.0}] $level(t) 0 i t_g $rows(c)]
-set x [jumper_from CMC [expr {$x + 0.5}] {i op1_g}]
+set sump_x [expr {$x + [row_width $half] + 0.3}]
+set sumn_x [expr {2 * $middle - $sump_x}]
+row [expr {$x - 1.5 - [row_width $rows(tl)]}] $level(t) 0 i t_g $rows(tl)
+row [expr {$x + $width + 1.5}] $level(t) 0 i t_g $rows(tr)
+set x [jumper_from CMC [expr {$middle + 40.0}] {i op1_g}]
 jumper_from VBCM [expr {$x + 1.0}] {i op1_g}
 
 # select drivers
