@@ -545,7 +545,7 @@ proc flipped {name rowitems y} {
 
 set y [channel b_g 0 $nets(b_g)]
 set y [flipped b $rows(b) $y]
-set y [channel b $y $nets(b)]
+set y [channel b $y $nets(b) 1.0]
 set array_middle [expr {$y + 0.8 + 5.49}]
 set y [expr {$array_middle + 5.49 + 0.8}]
 set y [channel i $y $nets(i) 0.9]
