@@ -1,18 +1,19 @@
-# Residue path layout: subtractor bank, select drivers, bus short, OTA, CMFB and feedback as one cell.
+# Residue path: subtractor bank, select drivers, bus short, OTA, CMFB and feedback as one cell.
 #
 # Matching:
-# - MIM array. Every unit is 4.9 x 4.9 um on a 5.8 um pitch, in columns of two. Each Cs and Cr
-#   group (four units) is split into two columns mirrored about its side's Cf column: P groups sit
-#   on even columns mirrored about Cf_P (column 0), N groups on odd columns mirrored about Cf_N
-#   (column 1), and Cf sits at mid-height between the two rows. Every group thus shares its Cf's
-#   centroid, so linear gradients cancel in Cs/Cf and Cr/Cf. P and N columns interleave, so both
-#   halves see the same array. The CMFB capacitors take two slots on each side of the Cf pair,
-#   which moves both halves of the array apart alike. One dummy column closes each end.
-# - OTA. The input pair is four two-finger devices a side in ABBAABBA order in its own well on the
-#   tail; the folding current sources are interleaved finger by finger (ABBA); the cascodes and
-#   the PMOS loads are ABBA too.
-# - Every P net has its N twin on the next track of the same channel and a mirrored device beside
-#   it, so both halves of each differential net see the same wiring.
+# - MIM array. Units of 4.9 x 4.9 um sit on a 6.4 um pitch in columns of two. Each Cs and Cr
+#   group (four units) is split into two columns mirrored about its side's Cf: P groups on even
+#   columns about Cf_P (column 0), N groups on odd columns about Cf_N (column 1), with Cf at
+#   mid-height between the two rows. Every group thus shares its Cf's centroid, so linear
+#   gradients cancel in Cs/Cf and Cr/Cf. P and N columns interleave, so both halves see the same
+#   array. The CMFB capacitors take two mirrored slots on each side of the Cf pair, and one dummy
+#   column closes each end.
+# - OTA. The input pair is four two-finger devices a side in ABBAABBA order, in its own well on
+#   the tail. The folding current sources alternate finger by finger in ABBA order, as do the
+#   NMOS and PMOS cascodes; the PMOS current sources interleave their ten fingers.
+# - Differential nets. Twin P and N devices sit in mirrored places (the inner-node switch row
+#   mirrors its left half into its right with P and N exchanged), and twin tracks get the same
+#   neighbours in their channel.
 # Inner (summing-side) plates are the MIM top plates, reached on metal4.
 
 set out build/layout/residue_path.gds
@@ -386,7 +387,7 @@ for {set j 0} {$j < 8} {incr j} {
     lappend taps T[expr {2 + 4 * $j}] T[expr {30 - 4 * $j}]
     lappend sels SEL$j
 }
-set taps [lrange [lsort -unique -dictionary $taps] 0 end]
+set taps [lsort -unique -dictionary $taps]
 
 set nets(b_g) {PH1 PH1B AMPS AMPSB AMPR AMPRB}
 set nets(b) [concat {VDD VSS} $taps $refs {BUSP BUSN}]
