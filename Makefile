@@ -4,9 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 COMPARE_REV ?= 8ceab37
 COMPARED := subtractor select ota cmfb feedback comparator
 
-.PHONY: all setup netlists logic test ramp mismatch bootstrap signoff compare-schematics clean
+.PHONY: all setup netlists logic layout test ramp mismatch bootstrap signoff compare-schematics clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -15,6 +15,15 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(dir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Magic carries on past a failed script line, so only a fresh GDS counts
+layout: build/layout/residue_path.gds
+
+build/layout/residue_path.gds: layout/residue_path.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/residue_path.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
 logic: build/logic/adc_logic.vvp build/logic/logic_tb.vvp
 
