@@ -110,3 +110,42 @@ Assembly
   400 ns, which still shows up to 10 conversions with 5 valid ones after them. With that and gear
   integration the ff_hot run finished in 2,027 s in CI, where the trapezoidal run of 20 conversions
   had hit the 60-minute limit.
+
+Corners and review repairs
+--------------------------
+
+- **Icarus shim time reversals at ff_hot.** With the logic's outputs 10 ps after its events,
+  ngspice had to cut back analog steps that had passed an output, and where that failed Icarus was
+  already ahead, so the shim printed "time reversal" and the run was void. The logic's d_cosim delay
+  is now 300 ps, the clock-to-output time of the kit's dfxtp_1 flip-flop at tt in its Liberty tables
+  (0.19 ns at ff, 0.66 ns at ss). Every output moves by the same delay, so the phase separations of
+  the timing table hold. The sampling instant (PH1E falling) now comes 0.75 ns after the start of
+  the clock edge at ff_hot, 0.81 ns at tt and 0.91 ns at ss_cold, and PH1 follows PH1E by 1.0 ns at
+  ss_cold. A slice at ff_hot (3 warm-up and 6 recorded conversions) ran under gear integration with
+  no shim error and no code error. Gear integration is used at every corner.
+- **Transitions pulled toward mid-scale.** At ss_cold, 7 of the 25 conversions of ramp slice 1 read
+  one code low, and the point at -212.1 mV, 0.379 LSB inside its code, read the code below. A bench
+  of the eight ranges at ss_cold (input 40 mV above each range centre) put the residue 0.19 to
+  0.33 LSB (input-referred) short of its nominal value, worst in ranges 2 and 5. The subtractor taps
+  were the cause. At the sampling instant tap pair (10, 22) was still 1.7 mV short of its settled
+  difference and moving by 0.6 mV/ns, because the 31 fine comparators swing their input capacitors
+  from the RA outputs onto the taps at the start of TRACK. With the fine flash on ideal taps the tap
+  error at the sampling instant fell to 0.05 LSB and the worst range error to 0.13 LSB. Gating the
+  Cr short with SEL, so that only the selected subtractor kicks the ladder, gave 0.28 LSB and was not
+  taken. The flashes now take their taps from a ladder of their own (a second ladder cell). The
+  same slice then had 3 codes off and a worst transition shift of 0.085 LSB. The fine thresholds
+  see the flash ladder's kick 37.5 ns after it, and at the RA output, where it counts a quarter.
+- **Reference droop.** The two ladders draw 88 uA from VREFP and VREFN through the bench's 20 ohm,
+  so the full scale is about 3.5 mV short at tt. That is a gain error of 0.6 %, which moves the
+  end transitions toward mid-scale by up to 0.4 LSB. It is a gain error, so it does not enter DNL or
+  an endpoint INL, and it stays inside the ramp row's 1 LSB. The ramp bench prints the worst
+  transition shift that its codes prove (``transition_shift_lsb``).
+- **CI time.** A ramp conversion at tt takes about 600 time points with 4.1 Newton iterations each,
+  and 74 % of the time goes into loading the device equations (123 s of 167 s in a 5-period run).
+  In runs with no warm-up at tt and ss_cold, held at -212.1 mV, the first conversion after reset
+  read 23 where 41 was due, and the seven after it read 41. Each slice now has 2 warm-up conversions instead
+  of 10. The print step of the long runs is 1 ns, which sets ngspice's largest step. A
+  25-conversion slice at ss_cold gave the same 25 codes as with 0.5 ns, in 739 s instead of 784 s.
+  Solver options were tried and not taken: ``bypass=1`` ran a short ramp 21 % faster but moved the
+  settling bench's residue by 54 mV at tt, ``vntol=1e-5`` moved the residue errors by 0.03 LSB, and
+  ``abstol=1e-10`` gave the same figures but only 4 % faster on an equally loaded machine.

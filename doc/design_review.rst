@@ -69,3 +69,63 @@ repeats any of them.
      - Wrong residue on a bubble.
      - The logic derives one-hot SEL from the coarse ones count, so the code's j is the residue's j.
      - ``logic`` runs three bubbled thermometers (``benches/logic_tb.sv``).
+
+Review of the first circuit
+---------------------------
+
+The first transistor-level converter was reviewed in the same way. Its findings were repaired with
+the corners and the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 14 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6
+     - The logic's d_cosim outputs 10 ps after its events. At ff_hot ngspice then cuts back steps
+       that have passed an output, the Icarus shim prints "time reversal", and the ramp and
+       start-up runs there are void.
+     - ramp_corners and startup cannot be met.
+     - The logic's outputs appear 300 ps after the clock edge, the kit's dfxtp_1 clock-to-output
+       time at tt. Gear integration at every corner. All logic outputs move alike, so the phase
+       separations hold, and the sampling instant is 0.75 to 0.91 ns after the clock edge.
+     - ``ramp`` and ``startup`` at tt, ss_cold and ff_hot in CI, which fail on any ngspice error.
+   * - R7
+     - The leaf cells were grids of devices joined only by labels, so no topology could be read.
+     - The views cannot be reviewed.
+     - The subtractor, select, OTA, CMFB, feedback and comparator sheets are drawn with wires,
+       signal flow from left to right and mirrored halves.
+     - ``make compare-schematics`` shows each redrawn netlist equal to the one before, device for
+       device, with netgen (6 of 6 cells match uniquely).
+   * - R8
+     - The loop bench built the selected subtractor by hand with 2 um select switches and one MIM
+       for the fine flash. ``make bootstrap`` could not fail. Benches named the kit by a path of one
+       machine.
+     - The phase margin described another circuit, and an oxide overstress would pass.
+     - RESULT_R8
+     - ``loop`` at every corner, ``make bootstrap`` in CI.
+   * - R9
+     - The comparator stores no tap kick only because its high-Vt reset switches open before the
+       tap switches on the same edge, which may not hold with slow phase edges.
+     - fine_offset_sigma and the model's DNL at the corners.
+     - RESULT_R9
+     - ``offset`` without and with mismatch at ss_cold, ff_hot and the crossed corners
+       (``doc/crossed_corners.rst``).
+   * - R10
+     - CI took 44 minutes against a 30-minute aim, before any layout check.
+     - The layout and model benches would push CI further.
+     - Two warm-up conversions a ramp slice instead of 10, shown sufficient at tt and ss_cold, and
+       a 1 ns print step. No row, corner or recorded conversion was dropped.
+     - ``.ci/run`` prints the time of every long bench (README).
+   * - R11
+     - At ss_cold 27 of 100 ramp points read one code off, below mid-scale low and above it high.
+     - Transitions pulled toward mid-scale by a third of an LSB use most of the DNL budget.
+     - The fine flash's kick on the shared ladder left the subtractor taps 1.7 mV short at the
+       sampling instant. The flashes now have a ladder of their own. On the same ramp slice at
+       ss_cold the worst transition shift fell from 0.379 to 0.085 LSB.
+     - ``ramp`` prints ``transition_shift_lsb``, the least shift of a transition that its codes
+       prove.
