@@ -2,7 +2,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all setup netlists logic test ramp bootstrap signoff clean
+.PHONY: all setup netlists logic test ramp bootstrap crossed signoff clean
 
 all: netlists logic
 
@@ -34,13 +34,42 @@ ramp: setup all
 	signoff sim signoff/adc.toml ramp --corner tt
 
 # the bootstrap's oxide check has no locked row, so signoff run leaves it out
+BOOTSTRAP_CORNERS := tt ss_cold ff_hot
+
 bootstrap: all
-	for corner in tt ss_cold ff_hot; do \
-	    signoff sim signoff/adc.toml bootstrap --corner $$corner --out build/bootstrap_$$corner > build/bootstrap_$$corner.log 2>&1 & \
-	done; wait
-	for corner in tt ss_cold ff_hot; do \
-	    grep -o "bootstrap $$corner:.*max_vgs_v=[0-9.]*, max_vgd_v=[0-9.]*" build/bootstrap_$$corner.log || exit 1; \
-	done
+	@mkdir -p build
+	@pids=""; for corner in $(BOOTSTRAP_CORNERS); do \
+	    signoff sim signoff/adc.toml bootstrap --corner $$corner -j 1 --out build/bootstrap_$$corner > build/bootstrap_$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	python3 scripts/oxide_check.py $(foreach corner,$(BOOTSTRAP_CORNERS),$(corner)=build/bootstrap_$(corner)/spec/bootstrap/$(corner)/run.log) || status=1; \
+	exit $$status
+
+# CROSSED CORNERS
+# Outside CI. A run keeps its log only once it has finished, so an interrupted make crossed
+# resumes with the runs that are missing. make clean starts it afresh.
+CROSSED_CORNERS := ss_1v62_hot ss_1v98_cold ff_1v62_hot ss_rc_low ff_rc_high sf_1v62_cold fs_1v62_cold
+CROSSED_BENCHES := loop settling offset comparator bootstrap
+CROSSED_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(CROSSED_CORNERS:%=build/crossed/$(bench)_%.log))
+
+crossed: all
+	$(MAKE) --no-print-directory -j3 $(CROSSED_LOGS)
+	@grep -h '^row ' $(CROSSED_LOGS)
+	@status=0; \
+	python3 scripts/oxide_check.py $(foreach corner,$(CROSSED_CORNERS),$(corner)=build/crossed/bootstrap_$(corner)/spec/bootstrap/$(corner)/run.log) || status=1; \
+	for log in $(CROSSED_LOGS); do \
+	    grep -q '^row ' $$log || { echo "$$log: no row judged"; status=1; }; \
+	done; \
+	if grep -h '^row ' $(CROSSED_LOGS) | grep -v ', met '; then status=1; fi; \
+	exit $$status
+
+# offset runs without mismatch here; its sampled row is run by hand with --samples 10
+build/crossed/%.log:
+	@mkdir -p $(dir $@)
+	stem=$*; bench=$${stem%%_*}; corner=$${stem#*_}; \
+	signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossed/$* > $@.part 2>&1; \
+	mv $@.part $@
 
 signoff: all
 	signoff run signoff/adc.toml

@@ -1,5 +1,4 @@
 bootstrap switch stress, on-resistance and bus time constant
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "../build/xschem/bootstrap.spice"
 .include "../build/xschem/subtractor.spice"
 
@@ -124,6 +123,8 @@ cwirelow buslow 0 20f
 cwiremid busmid 0 20f
 cwirehigh bushigh 0 20f
 
+.csparam supply_level={vdd}
+
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(busp) v(busn) v(xp.gate) v(xn.gate) v(inlow) v(inmid) v(inhigh) v(outlow) v(outmid) v(outhigh) v(buslow) v(busmid) v(bushigh)
@@ -141,6 +142,7 @@ meas tran vgs_n max gsn from=100n to=400n
 meas tran vgd_n max gdn from=100n to=400n
 let max_vgs_v = (vgs_p gt vgs_n)*vgs_p + (vgs_p le vgs_n)*vgs_n
 let max_vgd_v = (vgd_p gt vgd_n)*vgd_p + (vgd_p le vgd_n)*vgd_n
+echo "supply_v = $&supply_level"
 echo "max_vgs_v = $&max_vgs_v"
 echo "max_vgd_v = $&max_vgd_v"
 

@@ -1,5 +1,4 @@
 Comparator decision time, attenuation and preamplifier gain on tap pair 20
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "../build/xschem/comparator.spice"
 
 * TAP PAIR 20 AND OVERDRIVE STEPS

@@ -1,21 +1,32 @@
 RA loop gain, differential and common mode, with a settled switched transient
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include "../build/xschem/bias.spice"
-.include "../build/xschem/ota.spice"
-.include "../build/xschem/cmfb.spice"
-.include "../build/xschem/feedback.spice"
+.include "../spice/residue_path.spice"
 
-* SUPPLY AND REFERENCES
+.param period = 100n
+.param tclk = {period / 4}
+
+* SUPPLY, REFERENCES AND BIAS
 vdd vdd 0 {vdd}
+vrefp vrefp_src 0 {vrefp}
+vrefn vrefn_src 0 {vrefn}
 vcmsrc vcm_s 0 {vcm}
+rrefp vrefp_src vrefp 20
+rrefn vrefn_src vrefn 20
 rcm vcm_s vcm 20
 vota vdd vdd_ra 0
 iib 0 ibias 20u
 rib ibias 0 1meg
 cib ibias 0 0.2p
 xbias ibias vbn vcmi vdd 0 vbp vcp vcn vbno vbcm bias
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 ladder
 
-* LOOP CONFIGURATION, AMP HIGH
+* INPUT IN THE MIDDLE OF RANGE 3
+* -75 mV differential leaves no residue, so both copies idle with their outputs near VCM.
+vinp vinp_s 0 {vcm - 37.5m}
+vinn vinn_s 0 {vcm + 37.5m}
+rinp vinp_s vinp 100
+rinn vinn_s vinn 100
+
+* LOOP COPY, AMP HIGH, SUBTRACTOR 3 SELECTED
 * The loops are broken at the OTA gates and at its CMC input. Each break is a
 * 1 kH inductor that closes the loop at DC and a 1 nF capacitor that injects the
 * test signal. Larger values spoil the conditioning of the .ac matrix above 1 MHz.
@@ -32,22 +43,53 @@ lbrkc cmc cmco 1k
 cinjc cmco injc 1n
 vinjc injc 0 dc 0 ac 0
 
-* selected subtractor, Cs + Cr on each summing node
-xcsp subp outer sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=8 m=8
-xcsn subn outer sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=8 m=8
-xselp sump vdd subp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xseln sumn vdd subn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xoffp sump 0 vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7
-xoffn sumn 0 vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7
-cwsp sump 0 2f
-cwsn sumn 0 2f
-router outer vcm 1g
+* subtractor bank, select drivers, bus short and samplers as in the residue path
+xsub0 busp busn t2 t30 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel0 selb0 vdd 0 subtractor
+xsub1 busp busn t6 t26 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel1 selb1 vdd 0 subtractor
+xsub2 busp busn t10 t22 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel2 selb2 vdd 0 subtractor
+xsub3 busp busn t14 t18 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel3 selb3 vdd 0 subtractor
+xsub4 busp busn t18 t14 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel4 selb4 vdd 0 subtractor
+xsub5 busp busn t22 t10 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel5 selb5 vdd 0 subtractor
+xsub6 busp busn t26 t6 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel6 selb6 vdd 0 subtractor
+xsub7 busp busn t30 t2 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel7 selb7 vdd 0 subtractor
+xselect 0 0 0 vdd 0 0 0 0 vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 vdd 0 select
+xbusn busp vdd busn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
+xbusp busp 0 busn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+xbootp vinp busp 0 vdd vdd 0 bootstrap
+xbootn vinn busn 0 vdd vdd 0 bootstrap
 
-* fine flash and wire on each output
-xcfp outp vcm sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
-xcfn outn vcm sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
-cwop outp 0 20f
-cwon outn 0 20f
+* fine flash, every comparator on the RA output as in AMP (PHSIG high, strobe low)
+xf1 outp outn t1 t31 0 vdd vdd 0 0 f1 vbn vdd 0 comparator
+xf2 outp outn t2 t30 0 vdd vdd 0 0 f2 vbn vdd 0 comparator
+xf3 outp outn t3 t29 0 vdd vdd 0 0 f3 vbn vdd 0 comparator
+xf4 outp outn t4 t28 0 vdd vdd 0 0 f4 vbn vdd 0 comparator
+xf5 outp outn t5 t27 0 vdd vdd 0 0 f5 vbn vdd 0 comparator
+xf6 outp outn t6 t26 0 vdd vdd 0 0 f6 vbn vdd 0 comparator
+xf7 outp outn t7 t25 0 vdd vdd 0 0 f7 vbn vdd 0 comparator
+xf8 outp outn t8 t24 0 vdd vdd 0 0 f8 vbn vdd 0 comparator
+xf9 outp outn t9 t23 0 vdd vdd 0 0 f9 vbn vdd 0 comparator
+xf10 outp outn t10 t22 0 vdd vdd 0 0 f10 vbn vdd 0 comparator
+xf11 outp outn t11 t21 0 vdd vdd 0 0 f11 vbn vdd 0 comparator
+xf12 outp outn t12 t20 0 vdd vdd 0 0 f12 vbn vdd 0 comparator
+xf13 outp outn t13 t19 0 vdd vdd 0 0 f13 vbn vdd 0 comparator
+xf14 outp outn t14 t18 0 vdd vdd 0 0 f14 vbn vdd 0 comparator
+xf15 outp outn t15 t17 0 vdd vdd 0 0 f15 vbn vdd 0 comparator
+xf16 outp outn t16 t16 0 vdd vdd 0 0 f16 vbn vdd 0 comparator
+xf17 outp outn t17 t15 0 vdd vdd 0 0 f17 vbn vdd 0 comparator
+xf18 outp outn t18 t14 0 vdd vdd 0 0 f18 vbn vdd 0 comparator
+xf19 outp outn t19 t13 0 vdd vdd 0 0 f19 vbn vdd 0 comparator
+xf20 outp outn t20 t12 0 vdd vdd 0 0 f20 vbn vdd 0 comparator
+xf21 outp outn t21 t11 0 vdd vdd 0 0 f21 vbn vdd 0 comparator
+xf22 outp outn t22 t10 0 vdd vdd 0 0 f22 vbn vdd 0 comparator
+xf23 outp outn t23 t9 0 vdd vdd 0 0 f23 vbn vdd 0 comparator
+xf24 outp outn t24 t8 0 vdd vdd 0 0 f24 vbn vdd 0 comparator
+xf25 outp outn t25 t7 0 vdd vdd 0 0 f25 vbn vdd 0 comparator
+xf26 outp outn t26 t6 0 vdd vdd 0 0 f26 vbn vdd 0 comparator
+xf27 outp outn t27 t5 0 vdd vdd 0 0 f27 vbn vdd 0 comparator
+xf28 outp outn t28 t4 0 vdd vdd 0 0 f28 vbn vdd 0 comparator
+xf29 outp outn t29 t3 0 vdd vdd 0 0 f29 vbn vdd 0 comparator
+xf30 outp outn t30 t2 0 vdd vdd 0 0 f30 vbn vdd 0 comparator
+xf31 outp outn t31 t1 0 vdd vdd 0 0 f31 vbn vdd 0 comparator
 
 * DC paths that vanish at the loop frequencies
 rsump sump vcmi 1g
@@ -56,38 +98,123 @@ efp fp 0 vol='v(outp)-v(vcm)+v(vcmi)'
 efn fn 0 vol='v(outn)-v(vcm)+v(vcmi)'
 rfp fp sump 1g
 rfn fn sumn 1g
+rbus busp vcm 1g
+* The comparator's preamplifier gates float in AMP. Each is returned to the drain that
+* resets it, through the comparator's own net names.
+rgp1 xf1.gp xf1.dn 1g
+rgn1 xf1.gn xf1.dp 1g
+rgp2 xf2.gp xf2.dn 1g
+rgn2 xf2.gn xf2.dp 1g
+rgp3 xf3.gp xf3.dn 1g
+rgn3 xf3.gn xf3.dp 1g
+rgp4 xf4.gp xf4.dn 1g
+rgn4 xf4.gn xf4.dp 1g
+rgp5 xf5.gp xf5.dn 1g
+rgn5 xf5.gn xf5.dp 1g
+rgp6 xf6.gp xf6.dn 1g
+rgn6 xf6.gn xf6.dp 1g
+rgp7 xf7.gp xf7.dn 1g
+rgn7 xf7.gn xf7.dp 1g
+rgp8 xf8.gp xf8.dn 1g
+rgn8 xf8.gn xf8.dp 1g
+rgp9 xf9.gp xf9.dn 1g
+rgn9 xf9.gn xf9.dp 1g
+rgp10 xf10.gp xf10.dn 1g
+rgn10 xf10.gn xf10.dp 1g
+rgp11 xf11.gp xf11.dn 1g
+rgn11 xf11.gn xf11.dp 1g
+rgp12 xf12.gp xf12.dn 1g
+rgn12 xf12.gn xf12.dp 1g
+rgp13 xf13.gp xf13.dn 1g
+rgn13 xf13.gn xf13.dp 1g
+rgp14 xf14.gp xf14.dn 1g
+rgn14 xf14.gn xf14.dp 1g
+rgp15 xf15.gp xf15.dn 1g
+rgn15 xf15.gn xf15.dp 1g
+rgp16 xf16.gp xf16.dn 1g
+rgn16 xf16.gn xf16.dp 1g
+rgp17 xf17.gp xf17.dn 1g
+rgn17 xf17.gn xf17.dp 1g
+rgp18 xf18.gp xf18.dn 1g
+rgn18 xf18.gn xf18.dp 1g
+rgp19 xf19.gp xf19.dn 1g
+rgn19 xf19.gn xf19.dp 1g
+rgp20 xf20.gp xf20.dn 1g
+rgn20 xf20.gn xf20.dp 1g
+rgp21 xf21.gp xf21.dn 1g
+rgn21 xf21.gn xf21.dp 1g
+rgp22 xf22.gp xf22.dn 1g
+rgn22 xf22.gn xf22.dp 1g
+rgp23 xf23.gp xf23.dn 1g
+rgn23 xf23.gn xf23.dp 1g
+rgp24 xf24.gp xf24.dn 1g
+rgn24 xf24.gn xf24.dp 1g
+rgp25 xf25.gp xf25.dn 1g
+rgn25 xf25.gn xf25.dp 1g
+rgp26 xf26.gp xf26.dn 1g
+rgn26 xf26.gn xf26.dp 1g
+rgp27 xf27.gp xf27.dn 1g
+rgn27 xf27.gn xf27.dp 1g
+rgp28 xf28.gp xf28.dn 1g
+rgn28 xf28.gn xf28.dp 1g
+rgp29 xf29.gp xf29.dn 1g
+rgn29 xf29.gn xf29.dp 1g
+rgp30 xf30.gp xf30.dn 1g
+rgn30 xf30.gn xf30.dp 1g
+rgp31 xf31.gp xf31.dn 1g
+rgn31 xf31.gn xf31.dp 1g
 * The servo holds the charge state that the refresh capacitors converge to.
 bsrv srv 0 v=v(vbcm)+(v(outp)+v(outn))/2-v(vcm)
 lsrv srv cmc 1k
 
-* SWITCHED RA, REAL PHASES
-vampsrc amp_s 0 pulse(0 {vdd} 37.5n 0.2n 0.2n 62.3n 100n)
-vampbsrc ampb_s 0 pulse({vdd} 0 37.5n 0.2n 0.2n 62.3n 100n)
-vselsrc sel_s 0 pulse(0 {vdd} 38n 0.2n 0.2n 61.8n 100n)
-vtrksrc trk_s 0 pulse(0 {vdd} 0.5n 0.2n 0.2n 24.3n 100n)
-ramp amp_s amp 200
-rampb ampb_s ampb 200
-rsel sel_s sel 200
-rtrk trk_s trk 200
-xota2 tsumn tsump toutp toutn tcmc vdd_ra 0 vbp vcp vcn vbno vbcm ota
-xcmfb2 toutp toutn vcm tcmc amp ampb vdd_ra 0 vbcm cmfb
-xfb2 tsump tsumn toutp toutn vcmi vcm amp ampb vdd_ra 0 feedback
-xtcsp tinp touter sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=8 m=8
-xtcsn tinn touter sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=8 m=8
-xtselp tsump sel tinp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xtseln tsumn sel tinn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xtoffp tsump 0 tdummy 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7
-xtoffn tsumn 0 tdummy 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7
-xtrstp tinp trk vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xtrstn tinn trk vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-rtdummy tdummy vcmi 1k
-rtouter touter vcm 200
-ctsp tsump 0 2f
-ctsn tsumn 0 2f
-xtcfp toutp vcm sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
-xtcfn toutn vcm sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
-ctwop toutp 0 20f
-ctwon toutn 0 20f
+* SWITCHED COPY, REAL PHASES
+* The residue path itself, with the logic's timing through the phase driver and range 3 selected.
+vtrack track 0 pulse(0 {vdd} 0 200p 200p {tclk - 200p} {period})
+vstrc strc 0 pulse(0 {vdd} {tclk} 200p 200p {3*tclk - 200p} {period})
+vamp amp 0 pulse(0 {vdd} {1.5*tclk} 200p 200p {2.5*tclk - 200p} {period})
+vstrf strf 0 pulse(0 {vdd} {3.5*tclk} 200p 200p {tclk - 200p} {period})
+xphase track strc amp strf ph1 ph1b ph1e ph1eb ampr amprb amps ampsb pa pab pt ptb strco strfo vdd 0 phase_driver
+xtbootp vinp tbusp ph1 ph1b vdd 0 bootstrap
+xtbootn vinn tbusn ph1 ph1b vdd 0 bootstrap
+xres tbusp tbusn t2 t6 t10 t14 t18 t22 t26 t30 vcmi vcm ph1e ph1eb ph1 ph1b ampr amprb amps ampsb
++ 0 0 0 vdd 0 0 0 0 toutp toutn vbp vcp vcn vbno vbcm vdd_ra 0 residue_path
+
+* fine flash on its real phases, never strobed, so that no kick lands in the measurement
+cwpa pa 0 50f
+cwpab pab 0 50f
+cwpt pt 0 50f
+cwptb ptb 0 50f
+xtf1 toutp toutn t1 t31 pt ptb pa pab 0 tf1 vbn vdd 0 comparator
+xtf2 toutp toutn t2 t30 pt ptb pa pab 0 tf2 vbn vdd 0 comparator
+xtf3 toutp toutn t3 t29 pt ptb pa pab 0 tf3 vbn vdd 0 comparator
+xtf4 toutp toutn t4 t28 pt ptb pa pab 0 tf4 vbn vdd 0 comparator
+xtf5 toutp toutn t5 t27 pt ptb pa pab 0 tf5 vbn vdd 0 comparator
+xtf6 toutp toutn t6 t26 pt ptb pa pab 0 tf6 vbn vdd 0 comparator
+xtf7 toutp toutn t7 t25 pt ptb pa pab 0 tf7 vbn vdd 0 comparator
+xtf8 toutp toutn t8 t24 pt ptb pa pab 0 tf8 vbn vdd 0 comparator
+xtf9 toutp toutn t9 t23 pt ptb pa pab 0 tf9 vbn vdd 0 comparator
+xtf10 toutp toutn t10 t22 pt ptb pa pab 0 tf10 vbn vdd 0 comparator
+xtf11 toutp toutn t11 t21 pt ptb pa pab 0 tf11 vbn vdd 0 comparator
+xtf12 toutp toutn t12 t20 pt ptb pa pab 0 tf12 vbn vdd 0 comparator
+xtf13 toutp toutn t13 t19 pt ptb pa pab 0 tf13 vbn vdd 0 comparator
+xtf14 toutp toutn t14 t18 pt ptb pa pab 0 tf14 vbn vdd 0 comparator
+xtf15 toutp toutn t15 t17 pt ptb pa pab 0 tf15 vbn vdd 0 comparator
+xtf16 toutp toutn t16 t16 pt ptb pa pab 0 tf16 vbn vdd 0 comparator
+xtf17 toutp toutn t17 t15 pt ptb pa pab 0 tf17 vbn vdd 0 comparator
+xtf18 toutp toutn t18 t14 pt ptb pa pab 0 tf18 vbn vdd 0 comparator
+xtf19 toutp toutn t19 t13 pt ptb pa pab 0 tf19 vbn vdd 0 comparator
+xtf20 toutp toutn t20 t12 pt ptb pa pab 0 tf20 vbn vdd 0 comparator
+xtf21 toutp toutn t21 t11 pt ptb pa pab 0 tf21 vbn vdd 0 comparator
+xtf22 toutp toutn t22 t10 pt ptb pa pab 0 tf22 vbn vdd 0 comparator
+xtf23 toutp toutn t23 t9 pt ptb pa pab 0 tf23 vbn vdd 0 comparator
+xtf24 toutp toutn t24 t8 pt ptb pa pab 0 tf24 vbn vdd 0 comparator
+xtf25 toutp toutn t25 t7 pt ptb pa pab 0 tf25 vbn vdd 0 comparator
+xtf26 toutp toutn t26 t6 pt ptb pa pab 0 tf26 vbn vdd 0 comparator
+xtf27 toutp toutn t27 t5 pt ptb pa pab 0 tf27 vbn vdd 0 comparator
+xtf28 toutp toutn t28 t4 pt ptb pa pab 0 tf28 vbn vdd 0 comparator
+xtf29 toutp toutn t29 t3 pt ptb pa pab 0 tf29 vbn vdd 0 comparator
+xtf30 toutp toutn t30 t2 pt ptb pa pab 0 tf30 vbn vdd 0 comparator
+xtf31 toutp toutn t31 t1 pt ptb pa pab 0 tf31 vbn vdd 0 comparator
 
 .csparam supply_level={vdd}
 .control

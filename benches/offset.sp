@@ -1,7 +1,5 @@
-Comparator input-referred offset on tap pairs 31, 1 and 16 with mismatch
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+Comparator input-referred offset on tap pairs 31, 1 and 16
 .include "../build/xschem/comparator.spice"
-.param mc_mm_switch=1
 
 .param step = {(vrefp - vrefn) / 32}
 
@@ -13,11 +11,14 @@ ibias vddb vb 10u
 xmb vb vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * FINE COMPARATOR PHASES
-vphref phref_src 0 pulse(0 {vdd} 0 0.2n 0.2n 36.8n 100n)
-vphrefb phrefb_src 0 pulse({vdd} 0 0 0.2n 0.2n 36.8n 100n)
-vphsig phsig_src 0 pulse(0 {vdd} 37.5n 0.2n 0.2n 61.8n 100n)
-vphsigb phsigb_src 0 pulse({vdd} 0 37.5n 0.2n 0.2n 61.8n 100n)
-vstrobe strobe_src 0 pulse(0 {vdd} 87.5n 0.2n 0.2n 24.8n 100n)
+* PHSIG starts 0.3 ns after PHREF has fallen whatever the edge, so a slower edge
+* (--at phase_edge=1n) tests only the order of the switches on each edge.
+.param phase_edge = 0.2n
+vphref phref_src 0 pulse(0 {vdd} 0 {phase_edge} {phase_edge} {37n - phase_edge} 100n)
+vphrefb phrefb_src 0 pulse({vdd} 0 0 {phase_edge} {phase_edge} {37n - phase_edge} 100n)
+vphsig phsig_src 0 pulse(0 {vdd} {37.3n + phase_edge} {phase_edge} {phase_edge} {62.6n - 4 * phase_edge} 100n)
+vphsigb phsigb_src 0 pulse({vdd} 0 {37.3n + phase_edge} {phase_edge} {phase_edge} {62.6n - 4 * phase_edge} 100n)
+vstrobe strobe_src 0 pulse(0 {vdd} 87.5n {phase_edge} {phase_edge} {25n - phase_edge} 100n)
 
 * ONE COMPARATOR ON TAP PAIR K
 * The search source vx<k> adds x/2 on each side and is altered between strobes.
