@@ -399,13 +399,68 @@ Offset with mismatch
 Ten fixed-seed mismatch samples a corner (``--samples 10``) give these sigmas against the
 specification's 5 mV.
 
-MISMATCH_TABLE
+.. list-table:: Offset sigma over 10 mismatch samples (mV), limit 5 mV
+   :header-rows: 1
 
-At ss_cold pair 31 misses the 5 mV sigma (5.55 mV over 10 samples, samples from -10.0 to
-+6.2 mV), while pairs 1 and 16 give 2.97 and 2.53 mV there. The specification's row holds the
-sigma at the typical corner with 30 samples, so CI does not see this. Its cause was not found.
-It is not the order of the edges: on the copy with a separate reset line, moving the reset 1 ns
-ahead left sample 6 at ss_cold unchanged (-5.27 mV either way).
+   * - Corner
+     - Pair 31
+     - Pair 1
+     - Pair 16
+     - Pair 31, lowest and highest sample
+   * - ss_cold
+     - **5.55**
+     - 2.97
+     - 2.53
+     - -10.01 / +6.21
+   * - ff_hot
+     - 1.27
+     - 1.33
+     - 2.23
+     - -0.91 / +3.26
+   * - ss_1v62_hot
+     - 1.02
+     - 1.12
+     - 1.83
+     - -1.80 / +1.05
+   * - ss_1v98_cold
+     - 0.88
+     - 0.93
+     - 1.60
+     - -1.66 / +1.43
+   * - ff_1v62_hot
+     - 1.18
+     - 1.33
+     - 2.25
+     - -1.85 / +2.13
+   * - ss_rc_low
+     - 1.23
+     - 1.33
+     - 2.23
+     - -1.99 / +2.37
+   * - ff_rc_high
+     - 0.87
+     - 0.93
+     - 1.62
+     - -1.43 / +1.52
+   * - sf_1v62_cold
+     - **5.05**
+     - 2.31
+     - 2.35
+     - -8.79 / +6.96
+   * - fs_1v62_cold
+     - 0.97
+     - 1.03
+     - 1.76
+     - -1.76 / +1.62
+
+Pair 31 misses the 5 mV sigma at ss_cold (5.55 mV, samples from -10.0 to +6.2 mV) and at
+sf_1v62_cold (5.05 mV). Pairs 1 and 16 roughly double there too, while every other corner stays
+near the 1.34 mV that the sign-off run measures at tt over 30 samples. Both failing corners have
+slow nFETs at 1.62 V and -20 C. The specification's row holds the sigma at the typical corner
+only, so CI does not see this. The cause was not found. It is not the order of the edges: on the
+copy with a separate reset line, moving the reset 1 ns ahead left sample 6 at ss_cold unchanged
+(-5.27 mV either way). A candidate not yet tested is the high-Vt reset switch, whose source sits
+near 0.98 V at ss_cold and which may then not finish the reset within PHREF.
 
 Running
 -------
