@@ -264,8 +264,9 @@ We note the following:
 - The residue error of ranges 0 and 7 reaches -0.28 and +0.28 LSB at ss_1v98_cold, with the sign
   that pulls transitions toward mid-scale.
 - The differential phase margin rises at the slow crossings (112 deg at ss_1v62_hot), together
-  with the OTA's unity-gain frequency. The fine flash's input switches conduct less at low
-  supply, so less of the flash's capacitance is seen at the loop's crossover.
+  with the OTA's unity-gain frequency. We attribute this, without a separate run, to the fine
+  flash's input switches, which conduct less at low supply and so hide part of the flash's
+  capacitance above the loop's crossover.
 
 Comparator offset and the order of its edges
 --------------------------------------------
