@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 COMPARE_REV ?= 8ceab37
 COMPARED := subtractor select ota cmfb feedback comparator
 
-.PHONY: all setup netlists logic layout test ramp mismatch bootstrap signoff compare-schematics clean
+.PHONY: all setup netlists logic layout test ramp mismatch bootstrap crossed signoff compare-schematics clean
 
 all: netlists logic layout
 
@@ -50,13 +50,42 @@ mismatch: setup all
 	    status=$$?; cat build/mismatch.log; exit $$status
 
 # the bootstrap's oxide check has no locked row, so signoff run leaves it out
+BOOTSTRAP_CORNERS := tt ss_cold ff_hot
+
 bootstrap: all
-	for corner in tt ss_cold ff_hot; do \
-	    signoff sim signoff/adc.toml bootstrap --corner $$corner --out build/bootstrap_$$corner > build/bootstrap_$$corner.log 2>&1 & \
-	done; wait
-	for corner in tt ss_cold ff_hot; do \
-	    grep -o "bootstrap $$corner:.*max_vgs_v=[0-9.]*, max_vgd_v=[0-9.]*" build/bootstrap_$$corner.log || exit 1; \
-	done
+	@mkdir -p build
+	@pids=""; for corner in $(BOOTSTRAP_CORNERS); do \
+	    signoff sim signoff/adc.toml bootstrap --corner $$corner -j 1 --out build/bootstrap_$$corner > build/bootstrap_$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	python3 scripts/oxide_check.py $(foreach corner,$(BOOTSTRAP_CORNERS),$(corner)=build/bootstrap_$(corner)/spec/bootstrap/$(corner)/run.log) || status=1; \
+	exit $$status
+
+# CROSSED CORNERS
+# Outside CI. A run keeps its log only once it has finished, so an interrupted make crossed
+# resumes with the runs that are missing. make clean starts it afresh.
+CROSSED_CORNERS := ss_1v62_hot ss_1v98_cold ff_1v62_hot ss_rc_low ff_rc_high sf_1v62_cold fs_1v62_cold
+CROSSED_BENCHES := loop settling offset comparator bootstrap
+CROSSED_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(CROSSED_CORNERS:%=build/crossed/$(bench)_%.log))
+
+crossed: all
+	$(MAKE) --no-print-directory -j3 $(CROSSED_LOGS)
+	@grep -h '^row ' $(CROSSED_LOGS)
+	@status=0; \
+	python3 scripts/oxide_check.py $(foreach corner,$(CROSSED_CORNERS),$(corner)=build/crossed/bootstrap_$(corner)/spec/bootstrap/$(corner)/run.log) || status=1; \
+	for log in $(CROSSED_LOGS); do \
+	    grep -q '^row ' $$log || { echo "$$log: no row judged"; status=1; }; \
+	done; \
+	if grep -h '^row ' $(CROSSED_LOGS) | grep -v ', met '; then status=1; fi; \
+	exit $$status
+
+# offset runs without mismatch here; its sampled row is run by hand with --samples 10
+build/crossed/%.log:
+	@mkdir -p $(dir $@)
+	stem=$*; bench=$${stem%%_*}; corner=$${stem#*_}; \
+	signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossed/$* > $@.part 2>&1; \
+	mv $@.part $@
 
 signoff: all
 	signoff run signoff/adc.toml
