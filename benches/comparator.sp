@@ -49,16 +49,18 @@ rsign sign_src sign 1k
 * FINE COMPARATOR PHASES
 vphref phref_src 0 pulse(0 {vdd} 0 0.2n 0.2n 36.8n 100n)
 vphrefb phrefb_src 0 pulse({vdd} 0 0 0.2n 0.2n 36.8n 100n)
+vphrstb phrstb_src 0 pulse({vdd} 0 0 0.2n 0.2n 35.8n 100n)
 vphsig phsig_src 0 pulse(0 {vdd} 37.5n 0.2n 0.2n 61.8n 100n)
 vphsigb phsigb_src 0 pulse({vdd} 0 37.5n 0.2n 0.2n 61.8n 100n)
 vstrobe strobe_src 0 pulse(0 {vdd} 87.5n 0.2n 0.2n 24.8n 100n)
 rphref phref_src phref 300
 rphrefb phrefb_src phrefb 300
+rphrstb phrstb_src phrstb 300
 rphsig phsig_src phsig 300
 rphsigb phsigb_src phsigb 300
 rstrobe strobe_src strobe 300
 
-xdut sigp sign tapp tapn phref phrefb phsig phsigb strobe out vb vdd vss comparator
+xdut sigp sign tapp tapn phref phrefb phrstb phsig phsigb strobe out vb vdd vss comparator
 cout out 0 20f
 
 .control

@@ -18,6 +18,7 @@ rib ibias 0 1meg
 cib ibias 0 0.2p
 xbias ibias vbn vcmi vdd 0 vbp vcp vcn vbno vbcm bias
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 ladder
+xflash_ladder vrefp vrefn ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 ft31 0 ladder
 
 * INPUT IN THE MIDDLE OF RANGE 3
 * -75 mV differential leaves no residue, so both copies idle with their outputs near VCM.
@@ -59,37 +60,37 @@ xbootp vinp busp 0 vdd vdd 0 bootstrap
 xbootn vinn busn 0 vdd vdd 0 bootstrap
 
 * fine flash, every comparator on the RA output as in AMP (PHSIG high, strobe low)
-xf1 outp outn t1 t31 0 vdd vdd 0 0 f1 vbn vdd 0 comparator
-xf2 outp outn t2 t30 0 vdd vdd 0 0 f2 vbn vdd 0 comparator
-xf3 outp outn t3 t29 0 vdd vdd 0 0 f3 vbn vdd 0 comparator
-xf4 outp outn t4 t28 0 vdd vdd 0 0 f4 vbn vdd 0 comparator
-xf5 outp outn t5 t27 0 vdd vdd 0 0 f5 vbn vdd 0 comparator
-xf6 outp outn t6 t26 0 vdd vdd 0 0 f6 vbn vdd 0 comparator
-xf7 outp outn t7 t25 0 vdd vdd 0 0 f7 vbn vdd 0 comparator
-xf8 outp outn t8 t24 0 vdd vdd 0 0 f8 vbn vdd 0 comparator
-xf9 outp outn t9 t23 0 vdd vdd 0 0 f9 vbn vdd 0 comparator
-xf10 outp outn t10 t22 0 vdd vdd 0 0 f10 vbn vdd 0 comparator
-xf11 outp outn t11 t21 0 vdd vdd 0 0 f11 vbn vdd 0 comparator
-xf12 outp outn t12 t20 0 vdd vdd 0 0 f12 vbn vdd 0 comparator
-xf13 outp outn t13 t19 0 vdd vdd 0 0 f13 vbn vdd 0 comparator
-xf14 outp outn t14 t18 0 vdd vdd 0 0 f14 vbn vdd 0 comparator
-xf15 outp outn t15 t17 0 vdd vdd 0 0 f15 vbn vdd 0 comparator
-xf16 outp outn t16 t16 0 vdd vdd 0 0 f16 vbn vdd 0 comparator
-xf17 outp outn t17 t15 0 vdd vdd 0 0 f17 vbn vdd 0 comparator
-xf18 outp outn t18 t14 0 vdd vdd 0 0 f18 vbn vdd 0 comparator
-xf19 outp outn t19 t13 0 vdd vdd 0 0 f19 vbn vdd 0 comparator
-xf20 outp outn t20 t12 0 vdd vdd 0 0 f20 vbn vdd 0 comparator
-xf21 outp outn t21 t11 0 vdd vdd 0 0 f21 vbn vdd 0 comparator
-xf22 outp outn t22 t10 0 vdd vdd 0 0 f22 vbn vdd 0 comparator
-xf23 outp outn t23 t9 0 vdd vdd 0 0 f23 vbn vdd 0 comparator
-xf24 outp outn t24 t8 0 vdd vdd 0 0 f24 vbn vdd 0 comparator
-xf25 outp outn t25 t7 0 vdd vdd 0 0 f25 vbn vdd 0 comparator
-xf26 outp outn t26 t6 0 vdd vdd 0 0 f26 vbn vdd 0 comparator
-xf27 outp outn t27 t5 0 vdd vdd 0 0 f27 vbn vdd 0 comparator
-xf28 outp outn t28 t4 0 vdd vdd 0 0 f28 vbn vdd 0 comparator
-xf29 outp outn t29 t3 0 vdd vdd 0 0 f29 vbn vdd 0 comparator
-xf30 outp outn t30 t2 0 vdd vdd 0 0 f30 vbn vdd 0 comparator
-xf31 outp outn t31 t1 0 vdd vdd 0 0 f31 vbn vdd 0 comparator
+xf1 outp outn ft1 ft31 0 vdd vdd vdd 0 0 f1 vbn vdd 0 comparator
+xf2 outp outn ft2 ft30 0 vdd vdd vdd 0 0 f2 vbn vdd 0 comparator
+xf3 outp outn ft3 ft29 0 vdd vdd vdd 0 0 f3 vbn vdd 0 comparator
+xf4 outp outn ft4 ft28 0 vdd vdd vdd 0 0 f4 vbn vdd 0 comparator
+xf5 outp outn ft5 ft27 0 vdd vdd vdd 0 0 f5 vbn vdd 0 comparator
+xf6 outp outn ft6 ft26 0 vdd vdd vdd 0 0 f6 vbn vdd 0 comparator
+xf7 outp outn ft7 ft25 0 vdd vdd vdd 0 0 f7 vbn vdd 0 comparator
+xf8 outp outn ft8 ft24 0 vdd vdd vdd 0 0 f8 vbn vdd 0 comparator
+xf9 outp outn ft9 ft23 0 vdd vdd vdd 0 0 f9 vbn vdd 0 comparator
+xf10 outp outn ft10 ft22 0 vdd vdd vdd 0 0 f10 vbn vdd 0 comparator
+xf11 outp outn ft11 ft21 0 vdd vdd vdd 0 0 f11 vbn vdd 0 comparator
+xf12 outp outn ft12 ft20 0 vdd vdd vdd 0 0 f12 vbn vdd 0 comparator
+xf13 outp outn ft13 ft19 0 vdd vdd vdd 0 0 f13 vbn vdd 0 comparator
+xf14 outp outn ft14 ft18 0 vdd vdd vdd 0 0 f14 vbn vdd 0 comparator
+xf15 outp outn ft15 ft17 0 vdd vdd vdd 0 0 f15 vbn vdd 0 comparator
+xf16 outp outn ft16 ft16 0 vdd vdd vdd 0 0 f16 vbn vdd 0 comparator
+xf17 outp outn ft17 ft15 0 vdd vdd vdd 0 0 f17 vbn vdd 0 comparator
+xf18 outp outn ft18 ft14 0 vdd vdd vdd 0 0 f18 vbn vdd 0 comparator
+xf19 outp outn ft19 ft13 0 vdd vdd vdd 0 0 f19 vbn vdd 0 comparator
+xf20 outp outn ft20 ft12 0 vdd vdd vdd 0 0 f20 vbn vdd 0 comparator
+xf21 outp outn ft21 ft11 0 vdd vdd vdd 0 0 f21 vbn vdd 0 comparator
+xf22 outp outn ft22 ft10 0 vdd vdd vdd 0 0 f22 vbn vdd 0 comparator
+xf23 outp outn ft23 ft9 0 vdd vdd vdd 0 0 f23 vbn vdd 0 comparator
+xf24 outp outn ft24 ft8 0 vdd vdd vdd 0 0 f24 vbn vdd 0 comparator
+xf25 outp outn ft25 ft7 0 vdd vdd vdd 0 0 f25 vbn vdd 0 comparator
+xf26 outp outn ft26 ft6 0 vdd vdd vdd 0 0 f26 vbn vdd 0 comparator
+xf27 outp outn ft27 ft5 0 vdd vdd vdd 0 0 f27 vbn vdd 0 comparator
+xf28 outp outn ft28 ft4 0 vdd vdd vdd 0 0 f28 vbn vdd 0 comparator
+xf29 outp outn ft29 ft3 0 vdd vdd vdd 0 0 f29 vbn vdd 0 comparator
+xf30 outp outn ft30 ft2 0 vdd vdd vdd 0 0 f30 vbn vdd 0 comparator
+xf31 outp outn ft31 ft1 0 vdd vdd vdd 0 0 f31 vbn vdd 0 comparator
 
 * DC paths that vanish at the loop frequencies
 rsump sump vcmi 1g
@@ -173,7 +174,7 @@ vtrack track 0 pulse(0 {vdd} 0 200p 200p {tclk - 200p} {period})
 vstrc strc 0 pulse(0 {vdd} {tclk} 200p 200p {3*tclk - 200p} {period})
 vamp amp 0 pulse(0 {vdd} {1.5*tclk} 200p 200p {2.5*tclk - 200p} {period})
 vstrf strf 0 pulse(0 {vdd} {3.5*tclk} 200p 200p {tclk - 200p} {period})
-xphase track strc amp strf ph1 ph1b ph1e ph1eb ampr amprb amps ampsb pa pab pt ptb strco strfo vdd 0 phase_driver
+xphase track strc amp strf ph1 ph1b ph1e ph1eb ampr amprb amps ampsb pa pab pt ptb ptrb parb strco strfo vdd 0 phase_driver
 xtbootp vinp tbusp ph1 ph1b vdd 0 bootstrap
 xtbootn vinn tbusn ph1 ph1b vdd 0 bootstrap
 xres tbusp tbusn t2 t6 t10 t14 t18 t22 t26 t30 vcmi vcm ph1e ph1eb ph1 ph1b ampr amprb amps ampsb
@@ -184,37 +185,38 @@ cwpa pa 0 50f
 cwpab pab 0 50f
 cwpt pt 0 50f
 cwptb ptb 0 50f
-xtf1 toutp toutn t1 t31 pt ptb pa pab 0 tf1 vbn vdd 0 comparator
-xtf2 toutp toutn t2 t30 pt ptb pa pab 0 tf2 vbn vdd 0 comparator
-xtf3 toutp toutn t3 t29 pt ptb pa pab 0 tf3 vbn vdd 0 comparator
-xtf4 toutp toutn t4 t28 pt ptb pa pab 0 tf4 vbn vdd 0 comparator
-xtf5 toutp toutn t5 t27 pt ptb pa pab 0 tf5 vbn vdd 0 comparator
-xtf6 toutp toutn t6 t26 pt ptb pa pab 0 tf6 vbn vdd 0 comparator
-xtf7 toutp toutn t7 t25 pt ptb pa pab 0 tf7 vbn vdd 0 comparator
-xtf8 toutp toutn t8 t24 pt ptb pa pab 0 tf8 vbn vdd 0 comparator
-xtf9 toutp toutn t9 t23 pt ptb pa pab 0 tf9 vbn vdd 0 comparator
-xtf10 toutp toutn t10 t22 pt ptb pa pab 0 tf10 vbn vdd 0 comparator
-xtf11 toutp toutn t11 t21 pt ptb pa pab 0 tf11 vbn vdd 0 comparator
-xtf12 toutp toutn t12 t20 pt ptb pa pab 0 tf12 vbn vdd 0 comparator
-xtf13 toutp toutn t13 t19 pt ptb pa pab 0 tf13 vbn vdd 0 comparator
-xtf14 toutp toutn t14 t18 pt ptb pa pab 0 tf14 vbn vdd 0 comparator
-xtf15 toutp toutn t15 t17 pt ptb pa pab 0 tf15 vbn vdd 0 comparator
-xtf16 toutp toutn t16 t16 pt ptb pa pab 0 tf16 vbn vdd 0 comparator
-xtf17 toutp toutn t17 t15 pt ptb pa pab 0 tf17 vbn vdd 0 comparator
-xtf18 toutp toutn t18 t14 pt ptb pa pab 0 tf18 vbn vdd 0 comparator
-xtf19 toutp toutn t19 t13 pt ptb pa pab 0 tf19 vbn vdd 0 comparator
-xtf20 toutp toutn t20 t12 pt ptb pa pab 0 tf20 vbn vdd 0 comparator
-xtf21 toutp toutn t21 t11 pt ptb pa pab 0 tf21 vbn vdd 0 comparator
-xtf22 toutp toutn t22 t10 pt ptb pa pab 0 tf22 vbn vdd 0 comparator
-xtf23 toutp toutn t23 t9 pt ptb pa pab 0 tf23 vbn vdd 0 comparator
-xtf24 toutp toutn t24 t8 pt ptb pa pab 0 tf24 vbn vdd 0 comparator
-xtf25 toutp toutn t25 t7 pt ptb pa pab 0 tf25 vbn vdd 0 comparator
-xtf26 toutp toutn t26 t6 pt ptb pa pab 0 tf26 vbn vdd 0 comparator
-xtf27 toutp toutn t27 t5 pt ptb pa pab 0 tf27 vbn vdd 0 comparator
-xtf28 toutp toutn t28 t4 pt ptb pa pab 0 tf28 vbn vdd 0 comparator
-xtf29 toutp toutn t29 t3 pt ptb pa pab 0 tf29 vbn vdd 0 comparator
-xtf30 toutp toutn t30 t2 pt ptb pa pab 0 tf30 vbn vdd 0 comparator
-xtf31 toutp toutn t31 t1 pt ptb pa pab 0 tf31 vbn vdd 0 comparator
+cwptrb ptrb 0 50f
+xtf1 toutp toutn ft1 ft31 pt ptb ptrb pa pab 0 tf1 vbn vdd 0 comparator
+xtf2 toutp toutn ft2 ft30 pt ptb ptrb pa pab 0 tf2 vbn vdd 0 comparator
+xtf3 toutp toutn ft3 ft29 pt ptb ptrb pa pab 0 tf3 vbn vdd 0 comparator
+xtf4 toutp toutn ft4 ft28 pt ptb ptrb pa pab 0 tf4 vbn vdd 0 comparator
+xtf5 toutp toutn ft5 ft27 pt ptb ptrb pa pab 0 tf5 vbn vdd 0 comparator
+xtf6 toutp toutn ft6 ft26 pt ptb ptrb pa pab 0 tf6 vbn vdd 0 comparator
+xtf7 toutp toutn ft7 ft25 pt ptb ptrb pa pab 0 tf7 vbn vdd 0 comparator
+xtf8 toutp toutn ft8 ft24 pt ptb ptrb pa pab 0 tf8 vbn vdd 0 comparator
+xtf9 toutp toutn ft9 ft23 pt ptb ptrb pa pab 0 tf9 vbn vdd 0 comparator
+xtf10 toutp toutn ft10 ft22 pt ptb ptrb pa pab 0 tf10 vbn vdd 0 comparator
+xtf11 toutp toutn ft11 ft21 pt ptb ptrb pa pab 0 tf11 vbn vdd 0 comparator
+xtf12 toutp toutn ft12 ft20 pt ptb ptrb pa pab 0 tf12 vbn vdd 0 comparator
+xtf13 toutp toutn ft13 ft19 pt ptb ptrb pa pab 0 tf13 vbn vdd 0 comparator
+xtf14 toutp toutn ft14 ft18 pt ptb ptrb pa pab 0 tf14 vbn vdd 0 comparator
+xtf15 toutp toutn ft15 ft17 pt ptb ptrb pa pab 0 tf15 vbn vdd 0 comparator
+xtf16 toutp toutn ft16 ft16 pt ptb ptrb pa pab 0 tf16 vbn vdd 0 comparator
+xtf17 toutp toutn ft17 ft15 pt ptb ptrb pa pab 0 tf17 vbn vdd 0 comparator
+xtf18 toutp toutn ft18 ft14 pt ptb ptrb pa pab 0 tf18 vbn vdd 0 comparator
+xtf19 toutp toutn ft19 ft13 pt ptb ptrb pa pab 0 tf19 vbn vdd 0 comparator
+xtf20 toutp toutn ft20 ft12 pt ptb ptrb pa pab 0 tf20 vbn vdd 0 comparator
+xtf21 toutp toutn ft21 ft11 pt ptb ptrb pa pab 0 tf21 vbn vdd 0 comparator
+xtf22 toutp toutn ft22 ft10 pt ptb ptrb pa pab 0 tf22 vbn vdd 0 comparator
+xtf23 toutp toutn ft23 ft9 pt ptb ptrb pa pab 0 tf23 vbn vdd 0 comparator
+xtf24 toutp toutn ft24 ft8 pt ptb ptrb pa pab 0 tf24 vbn vdd 0 comparator
+xtf25 toutp toutn ft25 ft7 pt ptb ptrb pa pab 0 tf25 vbn vdd 0 comparator
+xtf26 toutp toutn ft26 ft6 pt ptb ptrb pa pab 0 tf26 vbn vdd 0 comparator
+xtf27 toutp toutn ft27 ft5 pt ptb ptrb pa pab 0 tf27 vbn vdd 0 comparator
+xtf28 toutp toutn ft28 ft4 pt ptb ptrb pa pab 0 tf28 vbn vdd 0 comparator
+xtf29 toutp toutn ft29 ft3 pt ptb ptrb pa pab 0 tf29 vbn vdd 0 comparator
+xtf30 toutp toutn ft30 ft2 pt ptb ptrb pa pab 0 tf30 vbn vdd 0 comparator
+xtf31 toutp toutn ft31 ft1 pt ptb ptrb pa pab 0 tf31 vbn vdd 0 comparator
 
 .csparam supply_level={vdd}
 .control
@@ -263,7 +265,7 @@ alter lsrv = 1e-9
 alter cinjp = 1e-15
 alter cinjn = 1e-15
 alter cinjc = 1e-15
-tran 0.1n 1u
+tran 1n 1u
 let tran_cm = (v(toutp)+v(toutn))/2
 meas tran tran_cm_avg avg tran_cm from=995n to=999n
 echo "tran_out_cm_v = $&tran_cm_avg"

@@ -16,13 +16,15 @@ xmb vb vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 p
 .param phase_edge = 0.2n
 vphref phref_src 0 pulse(0 {vdd} 0 {phase_edge} {phase_edge} {37n - phase_edge} 100n)
 vphrefb phrefb_src 0 pulse({vdd} 0 0 {phase_edge} {phase_edge} {37n - phase_edge} 100n)
+* the inner reset opens 1 ns before the tap switches, as the phase driver's PTRB does
+vphrstb phrstb_src 0 pulse({vdd} 0 0 {phase_edge} {phase_edge} {36n - phase_edge} 100n)
 vphsig phsig_src 0 pulse(0 {vdd} {37.3n + phase_edge} {phase_edge} {phase_edge} {62.6n - 4 * phase_edge} 100n)
 vphsigb phsigb_src 0 pulse({vdd} 0 {37.3n + phase_edge} {phase_edge} {phase_edge} {62.6n - 4 * phase_edge} 100n)
 vstrobe strobe_src 0 pulse(0 {vdd} 87.5n {phase_edge} {phase_edge} {25n - phase_edge} 100n)
 
 * ONE COMPARATOR ON TAP PAIR K
 * The search source vx<k> adds x/2 on each side and is altered between strobes.
-.subckt bench_pair vdd vss vb phref_src phrefb_src phsig_src phsigb_src strobe_src out k=16
+.subckt bench_pair vdd vss vb phref_src phrefb_src phrstb_src phsig_src phsigb_src strobe_src out k=16
 vtapp tapp_src 0 {vrefn + k * step}
 vtapn tapn_src 0 {vrefn + (32 - k) * step}
 rtapp tapp_src tapp 6.4k
@@ -35,16 +37,17 @@ rsigp sigp_src sigp 1k
 rsign sign_src sign 1k
 rphref phref_src phref 300
 rphrefb phrefb_src phrefb 300
+rphrstb phrstb_src phrstb 300
 rphsig phsig_src phsig 300
 rphsigb phsigb_src phsigb 300
 rstrobe strobe_src strobe 300
-xcomparator sigp sign tapp tapn phref phrefb phsig phsigb strobe out vb vdd vss comparator
+xcomparator sigp sign tapp tapn phref phrefb phrstb phsig phsigb strobe out vb vdd vss comparator
 cout out 0 20f
 .ends
 
-xpair31 vdd vss vb phref_src phrefb_src phsig_src phsigb_src strobe_src out31 bench_pair k=31
-xpair1 vdd vss vb phref_src phrefb_src phsig_src phsigb_src strobe_src out1 bench_pair k=1
-xpair16 vdd vss vb phref_src phrefb_src phsig_src phsigb_src strobe_src out16 bench_pair k=16
+xpair31 vdd vss vb phref_src phrefb_src phrstb_src phsig_src phsigb_src strobe_src out31 bench_pair k=31
+xpair1 vdd vss vb phref_src phrefb_src phrstb_src phsig_src phsigb_src strobe_src out1 bench_pair k=1
+xpair16 vdd vss vb phref_src phrefb_src phrstb_src phsig_src phsigb_src strobe_src out16 bench_pair k=16
 
 .control
 set num_threads=1

@@ -27,7 +27,7 @@ vtrack track 0 pulse(0 {vdd} 0 200p 200p {tclk - 200p} {period})
 vstrc strc 0 pulse(0 {vdd} {tclk} 200p 200p {3*tclk - 200p} {period})
 vamp amp 0 pulse(0 {vdd} {1.5*tclk} 200p 200p {2.5*tclk - 200p} {period})
 vstrf strf 0 pulse(0 {vdd} {3.5*tclk} 200p 200p {tclk - 200p} {period})
-xphase track strc amp strf ph1 ph1b ph1e ph1eb ampr amprb amps ampsb pa pab pt ptb strco strfo vdd 0 phase_driver
+xphase track strc amp strf ph1 ph1b ph1e ph1eb ampr amprb amps ampsb pa pab pt ptb ptrb parb strco strfo vdd 0 phase_driver
 
 * SELECT
 * Range 3 for the warm-up and both full-scale residues, then ranges 0 and 7.
@@ -59,37 +59,37 @@ xres busp busn t2 t6 t10 t14 t18 t22 t26 t30 vcmi vcm ph1e ph1eb ph1 ph1b ampr a
 
 * FINE FLASH LOAD
 * on the flash ladder, as in the converter
-xf1 resp resn ft1 ft31 pt ptb pa pab strfo f1 vbn vdd 0 comparator
-xf2 resp resn ft2 ft30 pt ptb pa pab strfo f2 vbn vdd 0 comparator
-xf3 resp resn ft3 ft29 pt ptb pa pab strfo f3 vbn vdd 0 comparator
-xf4 resp resn ft4 ft28 pt ptb pa pab strfo f4 vbn vdd 0 comparator
-xf5 resp resn ft5 ft27 pt ptb pa pab strfo f5 vbn vdd 0 comparator
-xf6 resp resn ft6 ft26 pt ptb pa pab strfo f6 vbn vdd 0 comparator
-xf7 resp resn ft7 ft25 pt ptb pa pab strfo f7 vbn vdd 0 comparator
-xf8 resp resn ft8 ft24 pt ptb pa pab strfo f8 vbn vdd 0 comparator
-xf9 resp resn ft9 ft23 pt ptb pa pab strfo f9 vbn vdd 0 comparator
-xf10 resp resn ft10 ft22 pt ptb pa pab strfo f10 vbn vdd 0 comparator
-xf11 resp resn ft11 ft21 pt ptb pa pab strfo f11 vbn vdd 0 comparator
-xf12 resp resn ft12 ft20 pt ptb pa pab strfo f12 vbn vdd 0 comparator
-xf13 resp resn ft13 ft19 pt ptb pa pab strfo f13 vbn vdd 0 comparator
-xf14 resp resn ft14 ft18 pt ptb pa pab strfo f14 vbn vdd 0 comparator
-xf15 resp resn ft15 ft17 pt ptb pa pab strfo f15 vbn vdd 0 comparator
-xf16 resp resn ft16 ft16 pt ptb pa pab strfo f16 vbn vdd 0 comparator
-xf17 resp resn ft17 ft15 pt ptb pa pab strfo f17 vbn vdd 0 comparator
-xf18 resp resn ft18 ft14 pt ptb pa pab strfo f18 vbn vdd 0 comparator
-xf19 resp resn ft19 ft13 pt ptb pa pab strfo f19 vbn vdd 0 comparator
-xf20 resp resn ft20 ft12 pt ptb pa pab strfo f20 vbn vdd 0 comparator
-xf21 resp resn ft21 ft11 pt ptb pa pab strfo f21 vbn vdd 0 comparator
-xf22 resp resn ft22 ft10 pt ptb pa pab strfo f22 vbn vdd 0 comparator
-xf23 resp resn ft23 ft9 pt ptb pa pab strfo f23 vbn vdd 0 comparator
-xf24 resp resn ft24 ft8 pt ptb pa pab strfo f24 vbn vdd 0 comparator
-xf25 resp resn ft25 ft7 pt ptb pa pab strfo f25 vbn vdd 0 comparator
-xf26 resp resn ft26 ft6 pt ptb pa pab strfo f26 vbn vdd 0 comparator
-xf27 resp resn ft27 ft5 pt ptb pa pab strfo f27 vbn vdd 0 comparator
-xf28 resp resn ft28 ft4 pt ptb pa pab strfo f28 vbn vdd 0 comparator
-xf29 resp resn ft29 ft3 pt ptb pa pab strfo f29 vbn vdd 0 comparator
-xf30 resp resn ft30 ft2 pt ptb pa pab strfo f30 vbn vdd 0 comparator
-xf31 resp resn ft31 ft1 pt ptb pa pab strfo f31 vbn vdd 0 comparator
+xf1 resp resn ft1 ft31 pt ptb ptrb pa pab strfo f1 vbn vdd 0 comparator
+xf2 resp resn ft2 ft30 pt ptb ptrb pa pab strfo f2 vbn vdd 0 comparator
+xf3 resp resn ft3 ft29 pt ptb ptrb pa pab strfo f3 vbn vdd 0 comparator
+xf4 resp resn ft4 ft28 pt ptb ptrb pa pab strfo f4 vbn vdd 0 comparator
+xf5 resp resn ft5 ft27 pt ptb ptrb pa pab strfo f5 vbn vdd 0 comparator
+xf6 resp resn ft6 ft26 pt ptb ptrb pa pab strfo f6 vbn vdd 0 comparator
+xf7 resp resn ft7 ft25 pt ptb ptrb pa pab strfo f7 vbn vdd 0 comparator
+xf8 resp resn ft8 ft24 pt ptb ptrb pa pab strfo f8 vbn vdd 0 comparator
+xf9 resp resn ft9 ft23 pt ptb ptrb pa pab strfo f9 vbn vdd 0 comparator
+xf10 resp resn ft10 ft22 pt ptb ptrb pa pab strfo f10 vbn vdd 0 comparator
+xf11 resp resn ft11 ft21 pt ptb ptrb pa pab strfo f11 vbn vdd 0 comparator
+xf12 resp resn ft12 ft20 pt ptb ptrb pa pab strfo f12 vbn vdd 0 comparator
+xf13 resp resn ft13 ft19 pt ptb ptrb pa pab strfo f13 vbn vdd 0 comparator
+xf14 resp resn ft14 ft18 pt ptb ptrb pa pab strfo f14 vbn vdd 0 comparator
+xf15 resp resn ft15 ft17 pt ptb ptrb pa pab strfo f15 vbn vdd 0 comparator
+xf16 resp resn ft16 ft16 pt ptb ptrb pa pab strfo f16 vbn vdd 0 comparator
+xf17 resp resn ft17 ft15 pt ptb ptrb pa pab strfo f17 vbn vdd 0 comparator
+xf18 resp resn ft18 ft14 pt ptb ptrb pa pab strfo f18 vbn vdd 0 comparator
+xf19 resp resn ft19 ft13 pt ptb ptrb pa pab strfo f19 vbn vdd 0 comparator
+xf20 resp resn ft20 ft12 pt ptb ptrb pa pab strfo f20 vbn vdd 0 comparator
+xf21 resp resn ft21 ft11 pt ptb ptrb pa pab strfo f21 vbn vdd 0 comparator
+xf22 resp resn ft22 ft10 pt ptb ptrb pa pab strfo f22 vbn vdd 0 comparator
+xf23 resp resn ft23 ft9 pt ptb ptrb pa pab strfo f23 vbn vdd 0 comparator
+xf24 resp resn ft24 ft8 pt ptb ptrb pa pab strfo f24 vbn vdd 0 comparator
+xf25 resp resn ft25 ft7 pt ptb ptrb pa pab strfo f25 vbn vdd 0 comparator
+xf26 resp resn ft26 ft6 pt ptb ptrb pa pab strfo f26 vbn vdd 0 comparator
+xf27 resp resn ft27 ft5 pt ptb ptrb pa pab strfo f27 vbn vdd 0 comparator
+xf28 resp resn ft28 ft4 pt ptb ptrb pa pab strfo f28 vbn vdd 0 comparator
+xf29 resp resn ft29 ft3 pt ptb ptrb pa pab strfo f29 vbn vdd 0 comparator
+xf30 resp resn ft30 ft2 pt ptb ptrb pa pab strfo f30 vbn vdd 0 comparator
+xf31 resp resn ft31 ft1 pt ptb ptrb pa pab strfo f31 vbn vdd 0 comparator
 * outputs into the logic's inputs and their wire
 cf1 f1 0 20f
 cf2 f2 0 20f
@@ -126,6 +126,7 @@ cwpa pa 0 50f
 cwpab pab 0 50f
 cwpt pt 0 50f
 cwptb ptb 0 50f
+cwptrb ptrb 0 50f
 cwstrf strfo 0 50f
 
 .csparam tstop={tstop}

@@ -78,18 +78,18 @@ N -880 300 1300 300 {}
 N 1300 300 2060 300 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 -140 2 1 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -140 0 1 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 1060 -140 0 0 {name=l22 lab=PHREFB}
+C {devices/lab_pin.sym} 1060 -140 0 0 {name=l22 lab=PHRSTB}
 N 1100 -170 1100 -380 {}
 N 1100 -380 3560 -380 {}
 C {devices/lab_wire.sym} 1100 -380 0 1 {name=l23 lab=DN}
 N 1100 -250 1020 -250 {}
 N 950 -110 1100 -110 {}
 N 1100 -110 1260 -110 {}
-T {hvt so it opens before
-the tap switches} 1105 -290 0 0 0.2 0.2 {}
+T {own phase, opens 1 ns
+before the tap switches} 1105 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1920 -140 2 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -140 0 0 {name=l24 lab=VDD}
-C {devices/lab_pin.sym} 1940 -140 0 1 {name=l25 lab=PHREFB}
+C {devices/lab_pin.sym} 1940 -140 0 1 {name=l25 lab=PHRSTB}
 N 2060 300 2060 -110 {}
 N 2060 -110 1900 -110 {}
 N 1900 -110 1740 -110 {}
@@ -246,6 +246,7 @@ C {devices/ipin.sym} 800 160 0 1 {name=p3 lab=TAPP}
 C {devices/ipin.sym} -800 160 0 0 {name=p4 lab=TAPN}
 C {devices/ipin.sym} -860 500 0 0 {name=p5 lab=PHREF}
 C {devices/ipin.sym} -860 530 0 0 {name=p6 lab=PHREFB}
+C {devices/ipin.sym} -860 710 0 0 {name=p14 lab=PHRSTB}
 C {devices/ipin.sym} -860 560 0 0 {name=p7 lab=PHSIG}
 C {devices/ipin.sym} -860 590 0 0 {name=p8 lab=PHSIGB}
 C {devices/ipin.sym} -860 620 0 0 {name=p9 lab=STROBE}

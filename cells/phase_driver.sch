@@ -20,6 +20,8 @@ C {devices/opin.sym} 0 360 0 0 {name=p13 lab=PA}
 C {devices/opin.sym} 0 390 0 0 {name=p14 lab=PAB}
 C {devices/opin.sym} 0 420 0 0 {name=p15 lab=PT}
 C {devices/opin.sym} 0 450 0 0 {name=p16 lab=PTB}
+C {devices/opin.sym} 0 600 0 0 {name=p21 lab=PTRB}
+C {devices/opin.sym} 0 630 0 0 {name=p22 lab=PARB}
 C {devices/opin.sym} 0 480 0 0 {name=p17 lab=STRCO}
 C {devices/opin.sym} 0 510 0 0 {name=p18 lab=STRFO}
 C {devices/iopin.sym} 0 540 0 0 {name=p19 lab=VDD}
@@ -434,13 +436,13 @@ C {devices/lab_pin.sym} 720 1760 0 1 {name=l272 lab=VDD}
 T {2x n for equal edges} 740 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1760 0 0 {name=MBA1n L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1730 0 1 {name=l273 lab=PA}
-C {devices/lab_pin.sym} 1080 1760 0 0 {name=l274 lab=amps_n}
+C {devices/lab_pin.sym} 1080 1760 0 0 {name=l274 lab=pad}
 C {devices/lab_pin.sym} 1120 1790 0 1 {name=l275 lab=VSS}
 C {devices/lab_pin.sym} 1120 1760 0 1 {name=l276 lab=VSS}
 T {half of the last stage} 1140 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1760 0 0 {name=MBA1p L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1790 0 1 {name=l277 lab=PA}
-C {devices/lab_pin.sym} 1480 1760 0 0 {name=l278 lab=amps_n}
+C {devices/lab_pin.sym} 1480 1760 0 0 {name=l278 lab=pad}
 C {devices/lab_pin.sym} 1520 1730 0 1 {name=l279 lab=VDD}
 C {devices/lab_pin.sym} 1520 1760 0 1 {name=l280 lab=VDD}
 T {2x n for equal edges} 1540 1780 0 0 0.2 0.2 {}
@@ -458,13 +460,13 @@ C {devices/lab_pin.sym} 2320 1760 0 1 {name=l288 lab=VDD}
 T {2x n for equal edges} 2340 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1920 0 0 {name=MBT1n L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1890 0 1 {name=l289 lab=PTB}
-C {devices/lab_pin.sym} 280 1920 0 0 {name=l290 lab=ampr_n}
+C {devices/lab_pin.sym} 280 1920 0 0 {name=l290 lab=ptd}
 C {devices/lab_pin.sym} 320 1950 0 1 {name=l291 lab=VSS}
 C {devices/lab_pin.sym} 320 1920 0 1 {name=l292 lab=VSS}
 T {half of the last stage} 340 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 1920 0 0 {name=MBT1p L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1950 0 1 {name=l293 lab=PTB}
-C {devices/lab_pin.sym} 680 1920 0 0 {name=l294 lab=ampr_n}
+C {devices/lab_pin.sym} 680 1920 0 0 {name=l294 lab=ptd}
 C {devices/lab_pin.sym} 720 1890 0 1 {name=l295 lab=VDD}
 C {devices/lab_pin.sym} 720 1920 0 1 {name=l296 lab=VDD}
 T {2x n for equal edges} 740 1940 0 0 0.2 0.2 {}
@@ -528,3 +530,119 @@ C {devices/lab_pin.sym} 2280 2080 0 0 {name=l334 lab=strf_x}
 C {devices/lab_pin.sym} 2320 2050 0 1 {name=l335 lab=VDD}
 C {devices/lab_pin.sym} 2320 2080 0 1 {name=l336 lab=VDD}
 T {2x n for equal edges} 2340 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2240 0 0 {name=MDQ1n L=0.9 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2210 0 1 {name=l337 lab=qt1}
+C {devices/lab_pin.sym} 280 2240 0 0 {name=l338 lab=ampr_n}
+C {devices/lab_pin.sym} 320 2270 0 1 {name=l339 lab=VSS}
+C {devices/lab_pin.sym} 320 2240 0 1 {name=l340 lab=VSS}
+T {L=0.9 chain, about 1.2 ns} 340 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 2240 0 0 {name=MDQ1p L=0.9 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2210 0 1 {name=l341 lab=VDD}
+C {devices/lab_pin.sym} 680 2240 0 0 {name=l342 lab=ampr_n}
+C {devices/lab_pin.sym} 720 2270 0 1 {name=l343 lab=qt1}
+C {devices/lab_pin.sym} 720 2240 0 1 {name=l344 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2240 0 0 {name=MDQ2n L=0.9 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2210 0 1 {name=l345 lab=qt2}
+C {devices/lab_pin.sym} 1080 2240 0 0 {name=l346 lab=qt1}
+C {devices/lab_pin.sym} 1120 2270 0 1 {name=l347 lab=VSS}
+C {devices/lab_pin.sym} 1120 2240 0 1 {name=l348 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2240 0 0 {name=MDQ2p L=0.9 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2210 0 1 {name=l349 lab=VDD}
+C {devices/lab_pin.sym} 1480 2240 0 0 {name=l350 lab=qt1}
+C {devices/lab_pin.sym} 1520 2270 0 1 {name=l351 lab=qt2}
+C {devices/lab_pin.sym} 1520 2240 0 1 {name=l352 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2240 0 0 {name=MDQ3n L=0.9 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2210 0 1 {name=l353 lab=qt3}
+C {devices/lab_pin.sym} 1880 2240 0 0 {name=l354 lab=qt2}
+C {devices/lab_pin.sym} 1920 2270 0 1 {name=l355 lab=VSS}
+C {devices/lab_pin.sym} 1920 2240 0 1 {name=l356 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 2240 0 0 {name=MDQ3p L=0.9 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 2210 0 1 {name=l357 lab=VDD}
+C {devices/lab_pin.sym} 2280 2240 0 0 {name=l358 lab=qt2}
+C {devices/lab_pin.sym} 2320 2270 0 1 {name=l359 lab=qt3}
+C {devices/lab_pin.sym} 2320 2240 0 1 {name=l360 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2400 0 0 {name=MDQ4n L=0.9 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2370 0 1 {name=l361 lab=ptd}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=l362 lab=qt3}
+C {devices/lab_pin.sym} 320 2430 0 1 {name=l363 lab=VSS}
+C {devices/lab_pin.sym} 320 2400 0 1 {name=l364 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 2400 0 0 {name=MDQ4p L=0.9 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2370 0 1 {name=l365 lab=VDD}
+C {devices/lab_pin.sym} 680 2400 0 0 {name=l366 lab=qt3}
+C {devices/lab_pin.sym} 720 2430 0 1 {name=l367 lab=ptd}
+C {devices/lab_pin.sym} 720 2400 0 1 {name=l368 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2400 0 0 {name=MDW1n L=0.9 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2370 0 1 {name=l369 lab=qa1}
+C {devices/lab_pin.sym} 1080 2400 0 0 {name=l370 lab=amps_n}
+C {devices/lab_pin.sym} 1120 2430 0 1 {name=l371 lab=VSS}
+C {devices/lab_pin.sym} 1120 2400 0 1 {name=l372 lab=VSS}
+T {L=0.9 chain, about 1.2 ns} 1140 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2400 0 0 {name=MDW1p L=0.9 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2370 0 1 {name=l373 lab=VDD}
+C {devices/lab_pin.sym} 1480 2400 0 0 {name=l374 lab=amps_n}
+C {devices/lab_pin.sym} 1520 2430 0 1 {name=l375 lab=qa1}
+C {devices/lab_pin.sym} 1520 2400 0 1 {name=l376 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2400 0 0 {name=MDW2n L=0.9 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2370 0 1 {name=l377 lab=qa2}
+C {devices/lab_pin.sym} 1880 2400 0 0 {name=l378 lab=qa1}
+C {devices/lab_pin.sym} 1920 2430 0 1 {name=l379 lab=VSS}
+C {devices/lab_pin.sym} 1920 2400 0 1 {name=l380 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 2400 0 0 {name=MDW2p L=0.9 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 2370 0 1 {name=l381 lab=VDD}
+C {devices/lab_pin.sym} 2280 2400 0 0 {name=l382 lab=qa1}
+C {devices/lab_pin.sym} 2320 2430 0 1 {name=l383 lab=qa2}
+C {devices/lab_pin.sym} 2320 2400 0 1 {name=l384 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2560 0 0 {name=MDW3n L=0.9 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2530 0 1 {name=l385 lab=qa3}
+C {devices/lab_pin.sym} 280 2560 0 0 {name=l386 lab=qa2}
+C {devices/lab_pin.sym} 320 2590 0 1 {name=l387 lab=VSS}
+C {devices/lab_pin.sym} 320 2560 0 1 {name=l388 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 2560 0 0 {name=MDW3p L=0.9 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2530 0 1 {name=l389 lab=VDD}
+C {devices/lab_pin.sym} 680 2560 0 0 {name=l390 lab=qa2}
+C {devices/lab_pin.sym} 720 2590 0 1 {name=l391 lab=qa3}
+C {devices/lab_pin.sym} 720 2560 0 1 {name=l392 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2560 0 0 {name=MDW4n L=0.9 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2530 0 1 {name=l393 lab=pad}
+C {devices/lab_pin.sym} 1080 2560 0 0 {name=l394 lab=qa3}
+C {devices/lab_pin.sym} 1120 2590 0 1 {name=l395 lab=VSS}
+C {devices/lab_pin.sym} 1120 2560 0 1 {name=l396 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2560 0 0 {name=MDW4p L=0.9 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2530 0 1 {name=l397 lab=VDD}
+C {devices/lab_pin.sym} 1480 2560 0 0 {name=l398 lab=qa3}
+C {devices/lab_pin.sym} 1520 2590 0 1 {name=l399 lab=pad}
+C {devices/lab_pin.sym} 1520 2560 0 1 {name=l400 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2560 0 0 {name=MBQ1n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2530 0 1 {name=l401 lab=PTRB}
+C {devices/lab_pin.sym} 1880 2560 0 0 {name=l402 lab=ampr_n}
+C {devices/lab_pin.sym} 1920 2590 0 1 {name=l403 lab=VSS}
+C {devices/lab_pin.sym} 1920 2560 0 1 {name=l404 lab=VSS}
+T {fine reset, undelayed} 1940 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 2560 0 0 {name=MBQ1p L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 2530 0 1 {name=l405 lab=VDD}
+C {devices/lab_pin.sym} 2280 2560 0 0 {name=l406 lab=ampr_n}
+C {devices/lab_pin.sym} 2320 2590 0 1 {name=l407 lab=PTRB}
+C {devices/lab_pin.sym} 2320 2560 0 1 {name=l408 lab=VDD}
+T {2x n for equal edges} 2340 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2720 0 0 {name=MBW1n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2690 0 1 {name=l409 lab=pa_e}
+C {devices/lab_pin.sym} 280 2720 0 0 {name=l410 lab=amps_n}
+C {devices/lab_pin.sym} 320 2750 0 1 {name=l411 lab=VSS}
+C {devices/lab_pin.sym} 320 2720 0 1 {name=l412 lab=VSS}
+T {coarse reset, undelayed} 340 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 2720 0 0 {name=MBW1p L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2690 0 1 {name=l413 lab=VDD}
+C {devices/lab_pin.sym} 680 2720 0 0 {name=l414 lab=amps_n}
+C {devices/lab_pin.sym} 720 2750 0 1 {name=l415 lab=pa_e}
+C {devices/lab_pin.sym} 720 2720 0 1 {name=l416 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2720 0 0 {name=MBW2n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2690 0 1 {name=l417 lab=PARB}
+C {devices/lab_pin.sym} 1080 2720 0 0 {name=l418 lab=pa_e}
+C {devices/lab_pin.sym} 1120 2750 0 1 {name=l419 lab=VSS}
+C {devices/lab_pin.sym} 1120 2720 0 1 {name=l420 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2720 0 0 {name=MBW2p L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2690 0 1 {name=l421 lab=VDD}
+C {devices/lab_pin.sym} 1480 2720 0 0 {name=l422 lab=pa_e}
+C {devices/lab_pin.sym} 1520 2750 0 1 {name=l423 lab=PARB}
+C {devices/lab_pin.sym} 1520 2720 0 1 {name=l424 lab=VDD}
+T {2x n for equal edges} 1540 2740 0 0 0.2 0.2 {}

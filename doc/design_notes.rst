@@ -123,6 +123,14 @@ Corners and review repairs
   the clock edge at ff_hot, 0.81 ns at tt and 0.91 ns at ss_cold, and PH1 follows PH1E by 1.0 ns at
   ss_cold. A slice at ff_hot (3 warm-up and 6 recorded conversions) ran under gear integration with
   no shim error and no code error. Gear integration is used at every corner.
+- **Comparator offset that followed the tap at ff_hot.** The high-Vt reset switches opened before the
+  tap switches only by their threshold, on the same PHREFB edge. At ff_hot that margin was gone:
+  with no mismatch, pairs 31 and 1 read +1.57 and -1.85 mV with the bench's 0.2 ns edges, and +7.66
+  and -7.76 mV with 1 ns edges (+1.34 and -1.43 mV at tt). The reset switches now have their own
+  phase, PHRSTB, which the phase driver takes from before the 1.2 ns chains that now delay PT and PA
+  (PTRB for the fine flash, PARB for the coarse flash), so the reset opens about 1.2 ns before the
+  tap switches on every edge. At ff_hot the same pairs read -0.07 and -0.21 mV with 0.2 ns edges and
+  +0.21 and -0.30 mV with 1 ns edges, and at tt with 1 ns edges +0.12 and -0.16 mV.
 - **Transitions pulled toward mid-scale.** At ss_cold, 7 of the 25 conversions of ramp slice 1 read
   one code low, and the point at -212.1 mV, 0.379 LSB inside its code, read the code below. A bench
   of the eight ranges at ss_cold (input 40 mV above each range centre) put the residue 0.19 to

@@ -106,13 +106,21 @@ the corners and the layout.
        for the fine flash. ``make bootstrap`` could not fail. Benches named the kit by a path of one
        machine.
      - The phase margin described another circuit, and an oxide overstress would pass.
-     - RESULT_R8
+     - The loop bench holds the eight real subtractors, the select cell, the bus short and the 31
+       fine comparators on their own ladder, in its loop copy and in its switched copy (the
+       residue path itself). ``make bootstrap`` fails where the largest gate-source or gate-drain
+       voltage exceeds the lower of the corner's supply and 1.95 V, the range of the kit's models of
+       a 1.8 V device (SkyWater SKY130 PDK documentation, "Device Details", "1.8V NMOS FET"). The
+       benches take the kit from signoff and name no path.
      - ``loop`` at every corner, ``make bootstrap`` in CI.
    * - R9
      - The comparator stores no tap kick only because its high-Vt reset switches open before the
        tap switches on the same edge, which may not hold with slow phase edges.
      - fine_offset_sigma and the model's DNL at the corners.
-     - RESULT_R9
+     - The tap-following offset was found at ff_hot (+1.57 and -1.85 mV on pairs 31 and 1 with
+       0.2 ns edges, +7.66 and -7.76 mV with 1 ns edges). The reset switches now have their own
+       phase, which opens about 1.2 ns before the tap switches on every edge, and the same pairs
+       read -0.07 and -0.21 mV (0.2 ns) and +0.21 and -0.30 mV (1 ns).
      - ``offset`` without and with mismatch at ss_cold, ff_hot and the crossed corners
        (``doc/crossed_corners.rst``).
    * - R10

@@ -327,8 +327,8 @@ proc mim {cx cy} {
 }
 
 # A column of two units (or one at mid-height) with its top plate on the inner channel and its
-# bottom plate on the bus channel, or beside the top plate on the inner channel ("up"); a dummy
-# column has both plates tied and no exit.
+# bottom plate on the bus channel, or beside the top plate on the inner channel ("up"); with no
+# top net both plates are tied and the column has no exit.
 proc column {cx ya count top bottom {up 0}} {
     global inner bus
     if {$count == 1} {
@@ -587,8 +587,9 @@ proc column_x {k} {
 set middle [expr {([column_x 0] + [column_x 1]) / 2.0}]
 
 # MIM array: k = 0 is Cf_P and k = 1 is Cf_N
-column [column_x -33] $array_middle 2 "" ""
-column [column_x 34] $array_middle 2 "" ""
+# dummies on VSS, so that no plate floats in the extraction
+column [column_x -33] $array_middle 2 VSS VSS
+column [column_x 34] $array_middle 2 VSS VSS
 column [column_x 0] $array_middle 1 SUMP RESP 1
 column [column_x 1] $array_middle 1 SUMN RESN 1
 for {set j 0} {$j < 8} {incr j} {

@@ -9,7 +9,7 @@ xbias IBIAS VBN VCMI VDD VSS VBP VCP VCN VBN_OTA VBCM bias
 
 * CLOCK AND PHASES
 xclock CLK CLKI VDD VSS clock_buffer
-xphase TRACK STRC AMP STRF PH1 PH1B PH1E PH1EB AMPR AMPRB AMPS AMPSB PA PAB PT PTB STRCO STRFO VDD VSS phase_driver
+xphase TRACK STRC AMP STRF PH1 PH1B PH1E PH1EB AMPR AMPRB AMPS AMPSB PA PAB PT PTB PTRB PARB STRCO STRFO VDD VSS phase_driver
 
 * SAMPLER
 xbootp VINP BUSP PH1 PH1B VDD VSS bootstrap
@@ -21,47 +21,47 @@ xresidue BUSP BUSN T2 T6 T10 T14 T18 T22 T26 T30 VCMI VCM PH1E PH1EB PH1 PH1B AM
 
 * COARSE FLASH
 * Coarse comparator i sits on tap pair 4i of the flash ladder and sees the live input: taps in AMP, input from TRACK on.
-xcoarse1 VINP VINN F4 F28 PA PAB PT PTB STRCO THC0 VBN VDD VSS comparator
-xcoarse2 VINP VINN F8 F24 PA PAB PT PTB STRCO THC1 VBN VDD VSS comparator
-xcoarse3 VINP VINN F12 F20 PA PAB PT PTB STRCO THC2 VBN VDD VSS comparator
-xcoarse4 VINP VINN F16 F16 PA PAB PT PTB STRCO THC3 VBN VDD VSS comparator
-xcoarse5 VINP VINN F20 F12 PA PAB PT PTB STRCO THC4 VBN VDD VSS comparator
-xcoarse6 VINP VINN F24 F8 PA PAB PT PTB STRCO THC5 VBN VDD VSS comparator
-xcoarse7 VINP VINN F28 F4 PA PAB PT PTB STRCO THC6 VBN VDD VSS comparator
+xcoarse1 VINP VINN F4 F28 PA PAB PARB PT PTB STRCO THC0 VBN VDD VSS comparator
+xcoarse2 VINP VINN F8 F24 PA PAB PARB PT PTB STRCO THC1 VBN VDD VSS comparator
+xcoarse3 VINP VINN F12 F20 PA PAB PARB PT PTB STRCO THC2 VBN VDD VSS comparator
+xcoarse4 VINP VINN F16 F16 PA PAB PARB PT PTB STRCO THC3 VBN VDD VSS comparator
+xcoarse5 VINP VINN F20 F12 PA PAB PARB PT PTB STRCO THC4 VBN VDD VSS comparator
+xcoarse6 VINP VINN F24 F8 PA PAB PARB PT PTB STRCO THC5 VBN VDD VSS comparator
+xcoarse7 VINP VINN F28 F4 PA PAB PARB PT PTB STRCO THC6 VBN VDD VSS comparator
 
 * FINE FLASH
 * Fine comparator k sits on tap pair k of the flash ladder: taps until AMP, the residue during AMP.
-xfine1 RESP RESN F1 F31 PT PTB PA PAB STRFO THF0 VBN VDD VSS comparator
-xfine2 RESP RESN F2 F30 PT PTB PA PAB STRFO THF1 VBN VDD VSS comparator
-xfine3 RESP RESN F3 F29 PT PTB PA PAB STRFO THF2 VBN VDD VSS comparator
-xfine4 RESP RESN F4 F28 PT PTB PA PAB STRFO THF3 VBN VDD VSS comparator
-xfine5 RESP RESN F5 F27 PT PTB PA PAB STRFO THF4 VBN VDD VSS comparator
-xfine6 RESP RESN F6 F26 PT PTB PA PAB STRFO THF5 VBN VDD VSS comparator
-xfine7 RESP RESN F7 F25 PT PTB PA PAB STRFO THF6 VBN VDD VSS comparator
-xfine8 RESP RESN F8 F24 PT PTB PA PAB STRFO THF7 VBN VDD VSS comparator
-xfine9 RESP RESN F9 F23 PT PTB PA PAB STRFO THF8 VBN VDD VSS comparator
-xfine10 RESP RESN F10 F22 PT PTB PA PAB STRFO THF9 VBN VDD VSS comparator
-xfine11 RESP RESN F11 F21 PT PTB PA PAB STRFO THF10 VBN VDD VSS comparator
-xfine12 RESP RESN F12 F20 PT PTB PA PAB STRFO THF11 VBN VDD VSS comparator
-xfine13 RESP RESN F13 F19 PT PTB PA PAB STRFO THF12 VBN VDD VSS comparator
-xfine14 RESP RESN F14 F18 PT PTB PA PAB STRFO THF13 VBN VDD VSS comparator
-xfine15 RESP RESN F15 F17 PT PTB PA PAB STRFO THF14 VBN VDD VSS comparator
-xfine16 RESP RESN F16 F16 PT PTB PA PAB STRFO THF15 VBN VDD VSS comparator
-xfine17 RESP RESN F17 F15 PT PTB PA PAB STRFO THF16 VBN VDD VSS comparator
-xfine18 RESP RESN F18 F14 PT PTB PA PAB STRFO THF17 VBN VDD VSS comparator
-xfine19 RESP RESN F19 F13 PT PTB PA PAB STRFO THF18 VBN VDD VSS comparator
-xfine20 RESP RESN F20 F12 PT PTB PA PAB STRFO THF19 VBN VDD VSS comparator
-xfine21 RESP RESN F21 F11 PT PTB PA PAB STRFO THF20 VBN VDD VSS comparator
-xfine22 RESP RESN F22 F10 PT PTB PA PAB STRFO THF21 VBN VDD VSS comparator
-xfine23 RESP RESN F23 F9 PT PTB PA PAB STRFO THF22 VBN VDD VSS comparator
-xfine24 RESP RESN F24 F8 PT PTB PA PAB STRFO THF23 VBN VDD VSS comparator
-xfine25 RESP RESN F25 F7 PT PTB PA PAB STRFO THF24 VBN VDD VSS comparator
-xfine26 RESP RESN F26 F6 PT PTB PA PAB STRFO THF25 VBN VDD VSS comparator
-xfine27 RESP RESN F27 F5 PT PTB PA PAB STRFO THF26 VBN VDD VSS comparator
-xfine28 RESP RESN F28 F4 PT PTB PA PAB STRFO THF27 VBN VDD VSS comparator
-xfine29 RESP RESN F29 F3 PT PTB PA PAB STRFO THF28 VBN VDD VSS comparator
-xfine30 RESP RESN F30 F2 PT PTB PA PAB STRFO THF29 VBN VDD VSS comparator
-xfine31 RESP RESN F31 F1 PT PTB PA PAB STRFO THF30 VBN VDD VSS comparator
+xfine1 RESP RESN F1 F31 PT PTB PTRB PA PAB STRFO THF0 VBN VDD VSS comparator
+xfine2 RESP RESN F2 F30 PT PTB PTRB PA PAB STRFO THF1 VBN VDD VSS comparator
+xfine3 RESP RESN F3 F29 PT PTB PTRB PA PAB STRFO THF2 VBN VDD VSS comparator
+xfine4 RESP RESN F4 F28 PT PTB PTRB PA PAB STRFO THF3 VBN VDD VSS comparator
+xfine5 RESP RESN F5 F27 PT PTB PTRB PA PAB STRFO THF4 VBN VDD VSS comparator
+xfine6 RESP RESN F6 F26 PT PTB PTRB PA PAB STRFO THF5 VBN VDD VSS comparator
+xfine7 RESP RESN F7 F25 PT PTB PTRB PA PAB STRFO THF6 VBN VDD VSS comparator
+xfine8 RESP RESN F8 F24 PT PTB PTRB PA PAB STRFO THF7 VBN VDD VSS comparator
+xfine9 RESP RESN F9 F23 PT PTB PTRB PA PAB STRFO THF8 VBN VDD VSS comparator
+xfine10 RESP RESN F10 F22 PT PTB PTRB PA PAB STRFO THF9 VBN VDD VSS comparator
+xfine11 RESP RESN F11 F21 PT PTB PTRB PA PAB STRFO THF10 VBN VDD VSS comparator
+xfine12 RESP RESN F12 F20 PT PTB PTRB PA PAB STRFO THF11 VBN VDD VSS comparator
+xfine13 RESP RESN F13 F19 PT PTB PTRB PA PAB STRFO THF12 VBN VDD VSS comparator
+xfine14 RESP RESN F14 F18 PT PTB PTRB PA PAB STRFO THF13 VBN VDD VSS comparator
+xfine15 RESP RESN F15 F17 PT PTB PTRB PA PAB STRFO THF14 VBN VDD VSS comparator
+xfine16 RESP RESN F16 F16 PT PTB PTRB PA PAB STRFO THF15 VBN VDD VSS comparator
+xfine17 RESP RESN F17 F15 PT PTB PTRB PA PAB STRFO THF16 VBN VDD VSS comparator
+xfine18 RESP RESN F18 F14 PT PTB PTRB PA PAB STRFO THF17 VBN VDD VSS comparator
+xfine19 RESP RESN F19 F13 PT PTB PTRB PA PAB STRFO THF18 VBN VDD VSS comparator
+xfine20 RESP RESN F20 F12 PT PTB PTRB PA PAB STRFO THF19 VBN VDD VSS comparator
+xfine21 RESP RESN F21 F11 PT PTB PTRB PA PAB STRFO THF20 VBN VDD VSS comparator
+xfine22 RESP RESN F22 F10 PT PTB PTRB PA PAB STRFO THF21 VBN VDD VSS comparator
+xfine23 RESP RESN F23 F9 PT PTB PTRB PA PAB STRFO THF22 VBN VDD VSS comparator
+xfine24 RESP RESN F24 F8 PT PTB PTRB PA PAB STRFO THF23 VBN VDD VSS comparator
+xfine25 RESP RESN F25 F7 PT PTB PTRB PA PAB STRFO THF24 VBN VDD VSS comparator
+xfine26 RESP RESN F26 F6 PT PTB PTRB PA PAB STRFO THF25 VBN VDD VSS comparator
+xfine27 RESP RESN F27 F5 PT PTB PTRB PA PAB STRFO THF26 VBN VDD VSS comparator
+xfine28 RESP RESN F28 F4 PT PTB PTRB PA PAB STRFO THF27 VBN VDD VSS comparator
+xfine29 RESP RESN F29 F3 PT PTB PTRB PA PAB STRFO THF28 VBN VDD VSS comparator
+xfine30 RESP RESN F30 F2 PT PTB PTRB PA PAB STRFO THF29 VBN VDD VSS comparator
+xfine31 RESP RESN F31 F1 PT PTB PTRB PA PAB STRFO THF30 VBN VDD VSS comparator
 
 * LOGIC
 * The logic runs in Icarus through d_cosim. Its ports are listed bit by bit, MSB first, in declaration order.
@@ -146,6 +146,8 @@ cwpa PA VSS 50f
 cwpab PAB VSS 50f
 cwpt PT VSS 50f
 cwptb PTB VSS 50f
+cwptrb PTRB VSS 50f
+cwparb PARB VSS 50f
 cwstrco STRCO VSS 50f
 cwstrfo STRFO VSS 50f
 cwph1 PH1 VSS 20f
