@@ -18,7 +18,7 @@ rib ibias 0 1meg
 cib ibias 0 0.2p
 xbias ibias vbn vcmi vdd 0 vbp vcp vcn vbno vbcm bias
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 ladder
-xflash_ladder vrefp vrefn ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 ft31 0 ladder
+xflash_ladder vrefp vrefn ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 ft31 0 flash_ladder
 
 * INPUT IN THE MIDDLE OF RANGE 3
 * -75 mV differential leaves no residue, so both copies idle with their outputs near VCM.

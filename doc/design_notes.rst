@@ -140,14 +140,17 @@ Corners and review repairs
   from the RA outputs onto the taps at the start of TRACK. With the fine flash on ideal taps the tap
   error at the sampling instant fell to 0.05 LSB and the worst range error to 0.13 LSB. Gating the
   Cr short with SEL, so that only the selected subtractor kicks the ladder, gave 0.28 LSB and was not
-  taken. The flashes now take their taps from a ladder of their own (a second ladder cell). The
+  taken. The flashes now take their taps from a ladder of their own (``flash_ladder``). The
   same slice then had 3 codes off and a worst transition shift of 0.085 LSB. The fine thresholds
   see the flash ladder's kick 37.5 ns after it, and at the RA output, where it counts a quarter.
-- **Reference droop.** The two ladders draw 88 uA from VREFP and VREFN through the bench's 20 ohm,
-  so the full scale is about 3.5 mV short at tt. That is a gain error of 0.6 %, which moves the
-  end transitions toward mid-scale by up to 0.4 LSB. It is a gain error, so it does not enter DNL or
-  an endpoint INL, and it stays inside the ramp row's 1 LSB. The ramp bench prints the worst
-  transition shift that its codes prove (``transition_shift_lsb``).
+- **Reference droop.** A second ladder like the first drew another 44 uA from VREFP and VREFN
+  through the bench's 20 ohm, and the full scale came out 3.5 mV short at tt, a gain error of
+  0.6 % that moved the end transitions toward mid-scale. The top ramp slice at tt then had 7 codes
+  off and a worst transition shift of 0.319 LSB. The flash ladder's segments are now 4 x 16 um
+  (about 1.6 kohm), so it draws a quarter of the current and the gain error is about 0.37 %. The
+  same slice then had 4 codes off and a shift of 0.198 LSB, and slice 1 at ss_cold kept its 3 codes
+  and 0.085 LSB. The droop is a gain error, so it enters neither DNL nor an endpoint INL. The ramp
+  bench prints the worst transition shift that its codes prove (``transition_shift_lsb``).
 - **CI time.** A ramp conversion at tt takes about 600 time points with 4.1 Newton iterations each,
   and 74 % of the time goes into loading the device equations (123 s of 167 s in a 5-period run).
   In runs with no warm-up at tt and ss_cold, held at -212.1 mV, the first conversion after reset

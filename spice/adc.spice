@@ -4,7 +4,8 @@
 xladder VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS ladder
 * The flashes have a ladder of their own. The fine flash takes its taps at the start of TRACK, and
 * on a shared ladder its kick was still 1.7 mV on tap pair 10 at the sampling instant at ss_cold.
-xflash_ladder VREFP VREFN F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 F31 VSS ladder
+* The flash ladder draws a quarter of the current, so the references droop less in their 20 ohm.
+xflash_ladder VREFP VREFN F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 F31 VSS flash_ladder
 xbias IBIAS VBN VCMI VDD VSS VBP VCP VCN VBN_OTA VBCM bias
 
 * CLOCK AND PHASES
