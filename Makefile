@@ -44,9 +44,9 @@ test: setup all
 ramp: setup all
 	signoff sim signoff/adc.toml ramp --corner tt
 
-# three fixed mismatch seeds of the typical ramp, one seed at a time, outside CI
+# three fixed mismatch seeds of the typical ramp side by side, outside CI
 mismatch: setup all
-	signoff sim benches/mismatch.toml ramp --corner tt -j 1 --out build/mismatch > build/mismatch.log 2>&1; \
+	signoff sim benches/mismatch.toml ramp --corner tt -j 3 --out build/mismatch > build/mismatch.log 2>&1; \
 	    status=$$?; cat build/mismatch.log; exit $$status
 
 # the bootstrap's oxide check has no locked row, so signoff run leaves it out

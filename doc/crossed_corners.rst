@@ -8,10 +8,12 @@ allow. ``make crossed`` runs them from ``benches/crossed.toml``, which reuses th
 options, benches and parameters (VREFP 1.2 V, VREFN 0.6 V, VCM 0.9 V) of ``signoff/adc.toml``.
 CI does not run it.
 
-Every figure here comes from schematics. The settling bench simulates the schematic of the residue
-path, whose layout is not drawn yet, and the residue path carries no estimated wire loads since
-they were removed ahead of its extraction. The loop bench holds the real subtractor bank, select
-drivers and fine flash (31 comparators) on the residue amplifier.
+Every figure here comes from schematics. The settling bench simulated the schematic of the residue
+path before its layout was drawn, without estimated wire loads. The loop bench holds the real
+subtractor bank, select drivers and fine flash (31 comparators) on the residue amplifier. The
+offset row was run again after the comparator's reset got its own phase (below). The other rows
+come from the revision before that change and before the flashes got a ladder of their own, and
+were not run again.
 
 Corners
 -------
@@ -155,13 +157,13 @@ OTA's DC gain, in bold below.
      - 0.900 / 0.907
    * - offset, pairs 31 / 1 / 16 (mV)
      - within +-5
-     - -0.07 / +0.02 / -0.02
-     - -0.02 / -0.02 / -0.02
-     - +0.49 / -0.59 / -0.07
-     - +0.35 / -0.45 / -0.02
-     - +0.21 / -0.30 / -0.02
-     - -0.07 / +0.07 / -0.02
+     - -0.12 / +0.02 / -0.02
+     - -0.21 / +0.16 / -0.02
+     - +0.21 / -0.35 / -0.07
+     - +0.02 / -0.12 / -0.02
      - +0.02 / -0.07 / -0.02
+     - -0.12 / +0.07 / -0.02
+     - -0.07 / +0.07 / -0.02
    * - comparator decision at 1 mV (ns)
      - <= 3
      - 0.908
@@ -279,7 +281,7 @@ mismatch. The offset bench runs with 0.2 ns phase edges unless stated, and ``--a
 phase_edge=1n`` slows every edge of its PHREF, PHSIG and strobe lines while keeping PHSIG 0.3 ns
 after PHREF.
 
-.. list-table:: Offset without mismatch (mV)
+.. list-table:: Offset without mismatch, reset on the PHREFB edge (mV)
    :header-rows: 1
 
    * - Corner
@@ -331,74 +333,54 @@ after PHREF.
      - -0.07
      - **yes, over 5 mV**
 
-The crossings (previous table) stay within 0.6 mV, and ff_1v62_hot (+0.49 and -0.59 mV) is the
-only one at the edge of the criterion. So the order of the edges does not hold. At ff_hot it
-fails with the bench's own 0.2 ns edges, and with 1 ns edges it puts 7.7 mV on pairs 31 and 1,
+The table above was run with the reset on the PHREFB edge, as the first circuit had it. The
+crossings then stayed within 0.6 mV, and ff_1v62_hot (+0.49 and -0.59 mV) was the only one at the
+edge of the criterion. So the order of the edges did not hold. At ff_hot it
+failed with the bench's own 0.2 ns edges, and with 1 ns edges it put 7.7 mV on pairs 31 and 1,
 over the specification's 5 mV by itself. The phase lines that cross the flash (50 fF of wire and
 31 comparators) took 0.9 ns per edge in the phase driver's first design (design notes, "Phase
 driver"), so the slowed run is the realistic one.
 
-Proposed fix
-~~~~~~~~~~~~
+The fix
+~~~~~~~
 
-The comparator's reset gates should take their own phase, which falls about 1 ns before PHREF,
-as the subtractor's PH1E leads PH1. We tried this on a copy of the comparator's netlist, with
-the reset gates on a separate input that rises 1 ns ahead of PHREFB and with everything else as in
-the offset bench. The copy was not committed, and ``cells/comparator.sch`` is unchanged.
+The comparator's reset gates now take their own phase (PHRSTB). The phase driver takes it from
+before two 1.2 ns chains that now delay PT and PA, so the reset opens about 1.2 ns before the tap
+switches on every edge, as the subtractor's PH1E leads PH1. The offset bench drives the reset 1 ns
+ahead of PHREFB.
 
-.. list-table:: Offset with the reset 1 ns ahead, no mismatch (mV)
+.. list-table:: Offset with the reset on its own phase, no mismatch (mV)
    :header-rows: 1
 
    * - Corner
      - Phase edges
-     - Reset lead
      - Pair 31
      - Pair 1
      - Pair 16
    * - ff_hot
      - 0.2 ns
-     - 0 (separate line, same timing)
-     - +1.52
-     - -1.80
+     - -0.07
+     - -0.21
      - -0.12
    * - ff_hot
-     - 0.2 ns
      - 1 ns
+     - +0.21
+     - -0.30
      - -0.07
+   * - tt
+     - 1 ns
+     - +0.12
      - -0.16
-     - -0.12
-   * - ff_hot
-     - 1 ns
-     - 1 ns
-     - +0.16
-     - -0.26
-     - -0.07
-   * - tt
-     - 1 ns
-     - 0 (separate line, same timing)
-     - +1.24
-     - -1.34
-     - -0.02
-   * - tt
-     - 1 ns
-     - 1 ns
-     - +0.07
-     - -0.12
-     - -0.02
-   * - ss_cold
-     - 1 ns
-     - 1 ns
-     - -0.02
-     - +0.02
      - -0.02
 
-With the reset 1 ns ahead no corner is tap-following, even with 1 ns edges.
+No corner is tap-following now, even with 1 ns edges, and no crossing exceeds 0.35 mV (results
+table). Over 30 mismatch samples at ff_hot the sigma of pair 31 is 1.61 mV.
 
 Offset with mismatch
 ~~~~~~~~~~~~~~~~~~~~
 
 Ten fixed-seed mismatch samples a corner (``--samples 10``) give these sigmas against the
-specification's 5 mV.
+specification's 5 mV. They were run before the reset got its own phase.
 
 .. list-table:: Offset sigma over 10 mismatch samples (mV), limit 5 mV
    :header-rows: 1
@@ -458,7 +440,7 @@ Pair 31 misses the 5 mV sigma at ss_cold (5.55 mV, samples from -10.0 to +6.2 mV
 sf_1v62_cold (5.05 mV). Pairs 1 and 16 roughly double there too, while every other corner stays
 near the 1.34 mV that the sign-off run measures at tt over 30 samples. Both failing corners have
 slow nFETs at 1.62 V and -20 C. The specification's row holds the sigma at the typical corner
-only, so CI does not see this. The cause was not found. It is not the order of the edges: on the
+only, so CI does not see this, and ``signoff/pending`` lists it. The cause was not found. It is not the order of the edges: on the
 copy with a separate reset line, moving the reset 1 ns ahead left sample 6 at ss_cold unchanged
 (-5.27 mV either way). A candidate not yet tested is the high-Vt reset switch, whose source sits
 near 0.98 V at ss_cold and which may then not finish the reset within PHREF.

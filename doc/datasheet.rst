@@ -127,7 +127,12 @@ Blocks
    * - ladder
      - 32 res_high_po
      - 1
-     - 4 x 4 um segments of 425 ohm between VREFN and VREFP
+     - 4 x 4 um segments of 425 ohm between VREFN and VREFP, taps for the subtractors
+   * - flash_ladder
+     - 32 res_high_po
+     - 1
+     - 4 x 16 um segments of about 1.6 kohm, taps for both flashes, so that the fine flash's kick
+       stays off the subtractor taps
    * - bootstrap
      - 26 MOS, 11 MIM units
      - 2
@@ -155,15 +160,17 @@ Blocks
    * - comparator
      - 26 MOS, 2 MIM, 2 res_high_po
      - 38
-     - capacitive input with auto-zeroed preamplifier, StrongARM latch
+     - capacitive input with auto-zeroed preamplifier, StrongARM latch, inner reset on its own
+       phase ahead of the tap switches
    * - bias
      - 12 MOS, 7 MIM, 4 res_high_po
      - 1
      - mirrors the 20 uA IBIAS, makes VCMI from 40 uA in a resistor
    * - clock_buffer, phase_driver
-     - 4 and 84 MOS
+     - 4 and 106 MOS
      - 1 each
-     - break-before-make phases with 1.2 ns and 1.6 ns delays
+     - break-before-make phases with 1.2 ns and 1.6 ns delays, comparator resets 1.2 ns ahead of
+       their tap switches
 
 The converter holds about 1,300 MOSFETs. The logic (phases, ones counts, one-hot select,
 correction and output register) is synthesisable SystemVerilog that runs in ngspice through
