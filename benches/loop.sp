@@ -1,8 +1,4 @@
-RA loop gain, differential and common mode, with a settled switched transient
-.include "../spice/residue_path.spice"
-
-.param period = 100n
-.param tclk = {period / 4}
+RA loop gain, differential and common mode
 
 * SUPPLY, REFERENCES AND BIAS
 vdd vdd 0 {vdd}
@@ -12,7 +8,6 @@ vcmsrc vcm_s 0 {vcm}
 rrefp vrefp_src vrefp 20
 rrefn vrefn_src vrefn 20
 rcm vcm_s vcm 20
-vota vdd vdd_ra 0
 iib 0 ibias 20u
 rib ibias 0 1meg
 cib ibias 0 0.2p
@@ -21,7 +16,7 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t
 xflash_ladder vrefp vrefn ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 ft31 0 flash_ladder
 
 * INPUT IN THE MIDDLE OF RANGE 3
-* -75 mV differential leaves no residue, so both copies idle with their outputs near VCM.
+* -75 mV differential leaves no residue, so the outputs idle near VCM.
 vinp vinp_s 0 {vcm - 37.5m}
 vinn vinn_s 0 {vcm + 37.5m}
 rinp vinp_s vinp 100
@@ -168,60 +163,9 @@ rgn31 xf31.gn xf31.dp 1g
 bsrv srv 0 v=v(vbcm)+(v(outp)+v(outn))/2-v(vcm)
 lsrv srv cmc 1k
 
-* SWITCHED COPY, REAL PHASES
-* The residue path itself, with the logic's timing through the phase driver and range 3 selected.
-vtrack track 0 pulse(0 {vdd} 0 200p 200p {tclk - 200p} {period})
-vstrc strc 0 pulse(0 {vdd} {tclk} 200p 200p {3*tclk - 200p} {period})
-vamp amp 0 pulse(0 {vdd} {1.5*tclk} 200p 200p {2.5*tclk - 200p} {period})
-vstrf strf 0 pulse(0 {vdd} {3.5*tclk} 200p 200p {tclk - 200p} {period})
-xphase track strc amp strf ph1 ph1b ph1e ph1eb ampr amprb amps ampsb pa pab pt ptb ptrb parb strco strfo vdd 0 phase_driver
-xtbootp vinp tbusp ph1 ph1b vdd 0 bootstrap
-xtbootn vinn tbusn ph1 ph1b vdd 0 bootstrap
-xres tbusp tbusn t2 t6 t10 t14 t18 t22 t26 t30 vcmi vcm ph1e ph1eb ph1 ph1b ampr amprb amps ampsb
-+ 0 0 0 vdd 0 0 0 0 toutp toutn vbp vcp vcn vbno vbcm vdd_ra 0 residue_path
-
-* fine flash on its real phases, never strobed, so that no kick lands in the measurement
-cwpa pa 0 50f
-cwpab pab 0 50f
-cwpt pt 0 50f
-cwptb ptb 0 50f
-cwptrb ptrb 0 50f
-xtf1 toutp toutn ft1 ft31 pt ptb ptrb pa pab 0 tf1 vbn vdd 0 comparator
-xtf2 toutp toutn ft2 ft30 pt ptb ptrb pa pab 0 tf2 vbn vdd 0 comparator
-xtf3 toutp toutn ft3 ft29 pt ptb ptrb pa pab 0 tf3 vbn vdd 0 comparator
-xtf4 toutp toutn ft4 ft28 pt ptb ptrb pa pab 0 tf4 vbn vdd 0 comparator
-xtf5 toutp toutn ft5 ft27 pt ptb ptrb pa pab 0 tf5 vbn vdd 0 comparator
-xtf6 toutp toutn ft6 ft26 pt ptb ptrb pa pab 0 tf6 vbn vdd 0 comparator
-xtf7 toutp toutn ft7 ft25 pt ptb ptrb pa pab 0 tf7 vbn vdd 0 comparator
-xtf8 toutp toutn ft8 ft24 pt ptb ptrb pa pab 0 tf8 vbn vdd 0 comparator
-xtf9 toutp toutn ft9 ft23 pt ptb ptrb pa pab 0 tf9 vbn vdd 0 comparator
-xtf10 toutp toutn ft10 ft22 pt ptb ptrb pa pab 0 tf10 vbn vdd 0 comparator
-xtf11 toutp toutn ft11 ft21 pt ptb ptrb pa pab 0 tf11 vbn vdd 0 comparator
-xtf12 toutp toutn ft12 ft20 pt ptb ptrb pa pab 0 tf12 vbn vdd 0 comparator
-xtf13 toutp toutn ft13 ft19 pt ptb ptrb pa pab 0 tf13 vbn vdd 0 comparator
-xtf14 toutp toutn ft14 ft18 pt ptb ptrb pa pab 0 tf14 vbn vdd 0 comparator
-xtf15 toutp toutn ft15 ft17 pt ptb ptrb pa pab 0 tf15 vbn vdd 0 comparator
-xtf16 toutp toutn ft16 ft16 pt ptb ptrb pa pab 0 tf16 vbn vdd 0 comparator
-xtf17 toutp toutn ft17 ft15 pt ptb ptrb pa pab 0 tf17 vbn vdd 0 comparator
-xtf18 toutp toutn ft18 ft14 pt ptb ptrb pa pab 0 tf18 vbn vdd 0 comparator
-xtf19 toutp toutn ft19 ft13 pt ptb ptrb pa pab 0 tf19 vbn vdd 0 comparator
-xtf20 toutp toutn ft20 ft12 pt ptb ptrb pa pab 0 tf20 vbn vdd 0 comparator
-xtf21 toutp toutn ft21 ft11 pt ptb ptrb pa pab 0 tf21 vbn vdd 0 comparator
-xtf22 toutp toutn ft22 ft10 pt ptb ptrb pa pab 0 tf22 vbn vdd 0 comparator
-xtf23 toutp toutn ft23 ft9 pt ptb ptrb pa pab 0 tf23 vbn vdd 0 comparator
-xtf24 toutp toutn ft24 ft8 pt ptb ptrb pa pab 0 tf24 vbn vdd 0 comparator
-xtf25 toutp toutn ft25 ft7 pt ptb ptrb pa pab 0 tf25 vbn vdd 0 comparator
-xtf26 toutp toutn ft26 ft6 pt ptb ptrb pa pab 0 tf26 vbn vdd 0 comparator
-xtf27 toutp toutn ft27 ft5 pt ptb ptrb pa pab 0 tf27 vbn vdd 0 comparator
-xtf28 toutp toutn ft28 ft4 pt ptb ptrb pa pab 0 tf28 vbn vdd 0 comparator
-xtf29 toutp toutn ft29 ft3 pt ptb ptrb pa pab 0 tf29 vbn vdd 0 comparator
-xtf30 toutp toutn ft30 ft2 pt ptb ptrb pa pab 0 tf30 vbn vdd 0 comparator
-xtf31 toutp toutn ft31 ft1 pt ptb ptrb pa pab 0 tf31 vbn vdd 0 comparator
-
-.csparam supply_level={vdd}
 .control
 set num_threads=1
-save v(outp) v(outn) v(sump) v(sumn) v(gp) v(gn) v(cmc) v(cmco) v(toutp) v(toutn) v(vcm) v(vcmi) i(vota)
+save v(outp) v(outn) v(sump) v(sumn) v(gp) v(gn) v(cmc) v(cmco) v(vcm) v(vcmi)
 + v(vbcm) v(vbp) v(vcp) v(vcn) v(vbno) v(vbn)
 op
 let out_cm = (v(outp)+v(outn))/2
@@ -257,20 +201,5 @@ meas ac cm_ph find tcmph when tcmdb=0 fall=1 from=1e5
 let cm_phase_margin = 180+cm_ph
 echo "cm_phase_margin_deg = $&cm_phase_margin"
 
-* Short the loop breaks so that the loop copy idles quietly through the transient.
-alter lbrkp = 1e-9
-alter lbrkn = 1e-9
-alter lbrkc = 1e-9
-alter lsrv = 1e-9
-alter cinjp = 1e-15
-alter cinjn = 1e-15
-alter cinjc = 1e-15
-tran 1n 1u
-let tran_cm = (v(toutp)+v(toutn))/2
-meas tran tran_cm_avg avg tran_cm from=995n to=999n
-echo "tran_out_cm_v = $&tran_cm_avg"
-meas tran ra_supply_a avg i(vota) from=900n to=1000n
-let ra_power_mw = ra_supply_a*supply_level*1e3
-echo "ra_power_mw = $&ra_power_mw"
 .endc
 .end

@@ -169,6 +169,12 @@ let error_mv = 1e3*max(abs(res40p - residue_pos_v), abs(res40n - residue_neg_v))
 let residue_error_r0_lsb = (residue_r0_v - 4*(vin0 - tap0))/(4*9.375m)
 let residue_error_r7_lsb = (residue_r7_v - 4*(vin7 - tap7))/(4*9.375m)
 echo "error_mv = $&error_mv"
+
+* output common mode late in the last AMP, against the loop bench's operating point
+let out_cm = (v(resp) + v(resn))/2
+let tcm_start = tsel7 + 40n
+meas tran out_cm_avg avg out_cm from=$&tcm_start to=$&tend7
+echo "tran_out_cm_v = $&out_cm_avg"
 echo "residue_error_r0_lsb = $&residue_error_r0_lsb"
 echo "residue_error_r7_lsb = $&residue_error_r7_lsb"
 .endc

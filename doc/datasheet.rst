@@ -6,8 +6,11 @@ at 1.8 V. Eight switched-capacitor subtractors sample the input and their own su
 at the sampling instant, while the coarse flash decides, so the residue amplifier only waits for
 the select switch and gets 48 ns of the 100 ns period to settle.
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads), simulated by ``signoff run signoff/adc.toml``. Nothing is drawn or extracted yet.
+Every figure below comes from ``signoff run`` on ``signoff/adc.toml`` and
+``signoff/residue_path.toml`` at commit 1dcb964 (the ramps at ss_cold and ff_hot from ``signoff sim``
+on the same circuit). The residue path is its Magic extraction (capacitance only) in every bench
+that holds it, and the rest of the converter is the schematic with junction areas and estimated
+wire loads.
 
 Performance
 -----------
@@ -20,68 +23,91 @@ Performance
      - tt
      - ss_cold
      - ff_hot
-   * - ramp_typical: ramp code error, 10 MS/s
+     - Source
+   * - ramp code error, 10 MS/s
+     - at most 1 LSB
+     - 1 LSB
+     - RAMP_SS
+     - 1 LSB
+     - schematic, extracted residue path
+   * - ramp code error, 15 MS/s (stretch)
      - at most 1 LSB
      - 1 LSB
      - -
      - -
-   * - ramp_corners: ramp code error, 10 MS/s, every corner
-     - at most 1 LSB
-     - 1 LSB
-     - 1 LSB
-     - 1 LSB (void run, own data)
-   * - ramp_15msps: ramp code error, 15 MS/s (stretch)
-     - at most 1 LSB
-     - 1 LSB
-     - -
-     - -
-   * - power: total power at 10 MS/s
+     - schematic, extracted residue path
+   * - worst transition shift seen on the ramp
+     - none
+     - 0.62 LSB
+     - SHIFT_SS LSB
+     - 0.91 LSB
+     - schematic, extracted residue path
+   * - total power at 10 MS/s
      - at most 8 mW
-     - 2.344 mW
+     - 2.379 mW
      - -
      - -
-   * - startup: conversions after reset to valid codes
+     - schematic, extracted residue path
+   * - conversions after reset to valid codes
      - at most 10
      - 3
      - 3
-     - 1 (void run, own data)
-   * - settling: residue error 40 ns after select
+     - 2
+     - schematic, extracted residue path
+   * - residue error 40 ns after select
      - at most 10 mV
-     - 1.829 mV
-     - 1.264 mV
-     - 3.307 mV
-   * - phase_margin: RA differential phase margin
+     - 4.78 mV
+     - 4.14 mV
+     - 8.05 mV
+     - extracted residue path
+   * - RA differential phase margin
      - at least 60 deg
-     - 90.31 deg
-     - 95.93 deg
-     - 88.73 deg
-   * - cm_phase_margin: RA common-mode phase margin
+     - 96.55 deg
+     - 117.39 deg
+     - 92.29 deg
+     - schematic
+   * - RA common-mode phase margin
      - at least 60 deg
-     - 76.01 deg
-     - 75.72 deg
-     - 75.29 deg
-   * - fine_offset_sigma: fine comparator offset sigma, 30 samples
+     - 68.24 deg
+     - 71.27 deg
+     - 68.53 deg
+     - schematic
+   * - OTA DC gain (design target)
+     - at least 66 dB
+     - 66.6 dB
+     - 67.4 dB
+     - 64.5 dB
+     - schematic
+   * - fine comparator offset sigma, 30 samples
      - at most 5 mV
-     - 1.339 mV
+     - 1.34 mV
      - -
      - -
-   * - logic_bench: logic testbench mismatches
+     - schematic
+   * - logic testbench mismatches, unknown outputs after reset
      - 0
-     - 0
+     - 0, 0
      - -
      - -
-   * - logic_reset: unknown outputs after reset
-     - 0
-     - 0
-     - -
-     - -
+     - RTL in Icarus
 
-The ramp and start-up rows at ff_hot are void in the sign-off run, because ngspice's Icarus shim
-printed "time reversal" errors of 2 to 3 ps there. The figures in their ff_hot column come from that
-run's own data. The bootstrap's main switch stays under VDD at every corner (largest gate-source
-voltage 1.69 V at tt, 1.54 V at ss_cold and 1.84 V at ff_hot).
+In ``make bootstrap`` at commit 341e832 the bootstrap's main switch stayed under its oxide limit
+at every corner (largest gate-source voltage 1.694 V at tt, 1.538 V at ss_cold and 1.840 V at
+ff_hot, against the corner's supply or 1.95 V). The OTA's DC gain at ff_hot is under its 66 dB design target, which no locked row holds.
+The crossed corners are in ``doc/crossed_corners.rst``.
 
 .. image:: plots/ramp_tt.png
+
+Residue path layout
+-------------------
+
+The residue path is one Magic cell of 473.5 x 223.3 um, drawn by ``layout/residue_path.tcl``. It is
+DRC clean (KLayout deck and Magic full rules) and LVS-matched, and its extraction holds 3.76 pF of
+wiring capacitance (37 and 35 fF on the summing nodes, 86 and 84 fF on the RA outputs). The Cs, Cr
+and Cf units share one MIM array with a dummy column at each end, and the OTA's input pair and
+current sources are interdigitated.
+
+.. image:: plots/residue_path_layout.png
 
 Operation
 ---------
@@ -180,5 +206,4 @@ Open items
 ----------
 
 Every row or part not met or not built is listed in ``signoff/pending``. The real-number model, the
-logic's OpenROAD flow, the layout of the residue path, the digital self-test and two of the four
-planted faults are not built yet.
+logic's OpenROAD flow, the digital self-test and the Cf planted fault are not built yet.

@@ -151,6 +151,15 @@ Corners and review repairs
   same slice then had 4 codes off and a shift of 0.198 LSB, and slice 1 at ss_cold kept its 3 codes
   and 0.085 LSB. The droop is a gain error, so it enters neither DNL nor an endpoint INL. The ramp
   bench prints the worst transition shift that its codes prove (``transition_shift_lsb``).
+- **Loop bench cost.** With the real subtractor bank, select cell and fine flash in both its
+  copies, the loop bench took about 10 minutes of one core a corner, most of it in the 1 us
+  switched transient, and the planted OTA fault runs it again at every corner after the other
+  rows. The switched transient left the loop bench, which keeps the operating point and the two
+  ``.ac`` runs, and the settling bench, which already runs the residue path on its real phases with
+  the fine flash as load, prints the settled output common mode (``tran_out_cm_v``) instead.
+- **Comparator gates floating in the loop bench.** With the fine flash held in AMP, the
+  preamplifier gates have no DC path, so they floated to VDD and the operating point needed gmin
+  stepping. Each gate has 1 Gohm to the drain that resets it, as the loop breaks do.
 - **CI time.** A ramp conversion at tt takes about 600 time points with 4.1 Newton iterations each,
   and 74 % of the time goes into loading the device equations (123 s of 167 s in a 5-period run).
   In runs with no warm-up at tt and ss_cold, held at -212.1 mV, the first conversion after reset
@@ -160,3 +169,35 @@ Corners and review repairs
   Solver options were tried and not taken: ``bypass=1`` ran a short ramp 21 % faster but moved the
   settling bench's residue by 54 mV at tt, ``vntol=1e-5`` moved the residue errors by 0.03 LSB, and
   ``abstol=1e-10`` gave the same figures but only 4 % faster on an equally loaded machine.
+
+Residue path layout
+-------------------
+
+- **First extraction missed settling.** It gave 11.3 mV at tt and 13.8 mV at ss_cold. SUMP and SUMN
+  ran on adjacent tracks across the 400 um channel (32 fF between them, 86 fF on SUMP), inner
+  tracks coupled up to 18 fF into the summing nodes, and the two RA outputs ran side by side for
+  about 900 um (86 fF between them). The summing nodes now take the tracks nearest their switches,
+  with the select switches gathered at the row centre, the inner nodes run between VSS shield
+  tracks, the RA outputs and folding nodes are kept apart by empty tracks, and the Cf and CMFB
+  bottom plates are brought up to the inner channel beside Cf.
+- **Output offset of -23 mV.** SUMN alone coupled 0.8 to 0.9 fF to AMPRB and PH1E, where its OTA
+  input track sat beside the gate channel and its inner-channel track beside the switch row.
+  Shields around the summing tracks and a mirrored switch row brought the residues to +0.492 and
+  -0.500 V at tt.
+- **MIM spacing.** A 5.8 um pitch broke capm.2b and capm.11. The units are on a 6.4 um pitch with
+  0.14 um plate enclosure and one plate a column, and metal3 jumpers from the inner channel sit
+  midway between columns, clear of the array's via stacks.
+- **Floating dummies.** The dummy columns at the ends of the MIM array had both plates tied but no
+  net, so the extraction held a floating node. Transient benches got past it through ngspice's
+  transient fallback, but the loop bench's operating point failed (singular matrix, output common
+  mode 1.72 V). The dummies are now on VSS.
+- **Magic in batch.** Saving by path put the path into the GDS cell name, `units microns` broke the
+  kit's device generator, a Tcl procedure named `port` hid Magic's own command, and the gate
+  contacts of flipped devices were read as source and drain stripes. The script avoids each.
+- **Residue error of ranges 0 and 7 on the extraction.** The settling bench gives -0.39 and
+  +0.49 LSB at tt on the extraction against -0.17 and +0.18 LSB on the schematic. The extraction
+  couples the top plates of neighbouring subtractors by 0.7 to 0.9 fF (no shield between array
+  columns). An unselected subtractor's inner node floats and moves when AMP shorts its plates, and
+  that charge reaches the selected summing node. This is the likely cause, and it was not
+  confirmed by a run. A shield between the columns of different subtractors, or a Cr short
+  gated by SEL so that unselected inner nodes stay still, would remove it.

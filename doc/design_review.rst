@@ -45,7 +45,8 @@ repeats any of them.
      - The loop bench gives the floating nodes DC paths that vanish at the loop frequencies and
        checks its operating point against a settled transient. Transient benches discard 10
        warm-up conversions.
-     - ``loop`` prints ``op_out_cm_v`` beside ``tran_out_cm_v``. ``ramp`` discards 10 conversions.
+     - ``loop`` prints the operating point's ``op_out_cm_v``, and ``settling`` the switched
+       residue path's ``tran_out_cm_v`` late in AMP. ``ramp`` discards 2 conversions a slice.
    * - R5
      - The probe's clock had 32 edges in 200 ns, and the converter is near 1,450 MOSFETs, so one
        ramp is about 34 minutes of one core.
@@ -133,7 +134,10 @@ the corners and the layout.
      - At ss_cold 27 of 100 ramp points read one code off, below mid-scale low and above it high.
      - Transitions pulled toward mid-scale by a third of an LSB use most of the DNL budget.
      - The fine flash's kick on the shared ladder left the subtractor taps 1.7 mV short at the
-       sampling instant. The flashes now have a ladder of their own. On the same ramp slice at
-       ss_cold the worst transition shift fell from 0.379 to 0.085 LSB.
+       sampling instant. The flashes now have a ladder of their own, with a quarter of the
+       current. On the same ramp slice at ss_cold (schematic) the worst transition shift fell from
+       0.379 to 0.085 LSB. On the extracted residue path the shift is back to 0.62 LSB at tt and
+       0.91 LSB at ff_hot, with -0.39 and +0.49 LSB of residue error in ranges 0 and 7 at tt. Its
+       cause is not confirmed, and it stays open (design notes, "Residue path layout").
      - ``ramp`` prints ``transition_shift_lsb``, the least shift of a transition that its codes
        prove.
