@@ -27,7 +27,7 @@ Performance
    * - ramp code error, 10 MS/s
      - at most 1 LSB
      - 1 LSB
-     - RAMP_SS
+     - 1 LSB
      - 1 LSB
      - schematic, extracted residue path
    * - ramp code error, 15 MS/s (stretch)
@@ -39,7 +39,7 @@ Performance
    * - worst transition shift seen on the ramp
      - none
      - 0.62 LSB
-     - SHIFT_SS LSB
+     - 0.64 LSB
      - 0.91 LSB
      - schematic, extracted residue path
    * - total power at 10 MS/s

@@ -5,76 +5,125 @@ converter on SKY130 at 1.8 V, with a 1.2 Vpp differential full scale. Subtractio
 with the coarse comparison. Eight switched-capacitor subtractors sample the input and their own
 sub-range reference at the same instant as the coarse flash is strobed, so every residue already
 exists as charge when the coarse code is known. The coarse code only selects one of them into the
-residue amplifier, which then has 48 ns of the 100 ns period to settle.
+residue amplifier, which then has 48 ns of the 100 ns period to settle. The residue path (the
+subtractor bank, select drivers, bus short, OTA, CMFB and feedback) is drawn in Magic, and every
+bench that holds it simulates its extraction.
 
 ```
-VINP/VINN -+-> 7 coarse comparators (tap pairs 4, 8 .. 28) -- THC[6:0] --> logic -- SEL[7:0] --+
-           |                                                                                  |
-           +-> 2 bootstrapped switches -> sampling bus -> 8 subtractors (tap pairs 2, 6 .. 30) <+
+VINP/VINN -+-> 7 coarse comparators (flash taps 4, 8 .. 28) -- THC[6:0] --> logic -- SEL[7:0] --+
+           |                                                                                   |
+           +-> 2 bootstrapped switches -> sampling bus -> 8 subtractors (ladder taps 2, 6 .. 30) <+
                                                              | the selected one
                                                              v
                                           RA: OTA, Cf, reset, SC CMFB -- RESP/RESN
                                                              v
-                                  31 fine comparators (tap pairs 1 .. 31) -- THF[30:0] --> logic --> D[6:0], DVALID
-VREFP/VREFN -> ladder -> every tap      CLK (4 x fs) -> clock buffer -> logic -> phase driver
-IBIAS -> bias -> OTA, CMFB, comparators
+                                  31 fine comparators (flash taps 1 .. 31) -- THF[30:0] --> logic --> D[6:0], DVALID
+VREFP/VREFN -> ladder (subtractor taps) and flash_ladder (comparator taps)
+CLK (4 x fs) -> clock buffer -> logic -> phase driver        IBIAS -> bias -> OTA, CMFB, comparators
 ```
 
 ## Results
 
-Every figure comes from the schematic: transistors with junction areas and estimated wire loads,
-no layout. The run is `.ci/run` on a clean clone of this repository (`signoff run
-signoff/adc.toml`, ngspice 45, gear integration, 2026-12-20), except where a row says otherwise.
-The logic rows come from the RTL in Icarus.
+The figures come from `signoff run signoff/adc.toml` and `signoff run signoff/residue_path.toml` on
+this repository at commit 1dcb964 (ngspice 45, gear integration, 2026-12-21), on one 8-core
+machine. In that run the ramp slices at ss_cold and ff_hot were stopped by the machine running out
+of memory (other simulations ran beside it), so those two ramps were run again with `signoff sim
+signoff/adc.toml ramp --corner ss_cold,ff_hot` on the same circuit. The residue path is simulated
+as its Magic extraction (capacitance only) in every bench that holds it: ramp, ramp15, startup,
+settling and the switched copy of the loop bench. The rest of the converter is the schematic with
+junction areas and estimated wire loads. The logic rows come from the RTL in Icarus.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| ramp_typical: ramp code error, 10 MS/s | <= 1 LSB | 1 LSB | - | - | schematic |
-| ramp_corners: ramp code error, 10 MS/s, every corner | <= 1 LSB | 1 LSB | 1 LSB | 1 LSB (void run, own data; clean trapezoidal run 1 LSB) | schematic, open (`tool:`) |
-| ramp_15msps: ramp code error, 15 MS/s (stretch) | <= 1 LSB | 1 LSB | - | - | schematic |
-| power: total power at 10 MS/s | <= 8 mW | 2.344 mW | - | - | schematic |
-| startup: conversions after reset to valid codes | <= 10 | 3 | 3 | 1 (void run, own data) | schematic, open (`tool:`) |
-| settling: residue error 40 ns after select | <= 10 mV | 1.829 mV | 1.264 mV | 3.307 mV | schematic |
-| phase_margin: RA differential phase margin | >= 60 deg | 90.31 deg | 95.93 deg | 88.73 deg | schematic |
-| cm_phase_margin: RA common-mode phase margin | >= 60 deg | 76.01 deg | 75.72 deg | 75.29 deg | schematic |
-| fine_offset_sigma: fine comparator offset sigma, 30 samples | <= 5 mV | 1.339 mV | - | - | schematic |
+| ramp_typical, ramp_corners: ramp code error, 10 MS/s | <= 1 LSB | 1 LSB | 1 LSB | 1 LSB | schematic, extracted residue path |
+| ramp_15msps: ramp code error, 15 MS/s (stretch) | <= 1 LSB | 1 LSB | - | - | schematic, extracted residue path |
+| power: total power at 10 MS/s | <= 8 mW | 2.379 mW | - | - | schematic, extracted residue path |
+| startup: conversions after reset to valid codes | <= 10 | 3 | 3 | 2 | schematic, extracted residue path |
+| settling, settling_extracted: residue error 40 ns after select | <= 10 mV | 4.78 mV | 4.14 mV | 8.05 mV | extracted residue path |
+| phase_margin: RA differential phase margin | >= 60 deg | 96.55 deg | 117.39 deg | 92.29 deg | schematic |
+| cm_phase_margin: RA common-mode phase margin | >= 60 deg | 68.24 deg | 71.27 deg | 68.53 deg | schematic |
+| fine_offset_sigma: fine comparator offset sigma, 30 samples | <= 5 mV | 1.34 mV | - | - | schematic |
 | logic_bench: logic testbench mismatches | 0 | 0 | - | - | RTL in Icarus |
 | logic_reset: unknown outputs after reset | 0 | 0 | - | - | RTL in Icarus |
 
-- ramp_corners and startup stay open (`tool:` rows in `signoff/pending`). ngspice's Icarus shim
-  prints "time reversal" errors of 2 to 3 ps at ff_hot under gear integration, and at ss_cold under
-  trapezoidal integration. A run with such a line is void. The ff_hot ramp figure comes from the
-  earlier trapezoidal run, which was clean there. The ff_hot start-up figure is the void run's own
-  data.
-- Settling belongs to the extracted residue path, which is not drawn yet. The figure above is
-  from the schematic.
-- The model rows, the logic's OpenROAD flow, the layout, the digital self-test, two planted faults
-  and the crossed corners are not built yet. `signoff/pending` lists each.
+Beside the rows:
+
+- The worst transition shift that the ramp's codes prove (`transition_shift_lsb`) is 0.62 LSB at tt,
+  0.64 LSB at ss_cold and 0.91 LSB at ff_hot, and 0.91 LSB at 15 MS/s. Every shift pulls the
+  transitions toward mid-scale, and 37 of the 100 tt codes are one code off. The extracted residue path carries a residue error of -0.39
+  and +0.49 LSB in ranges 0 and 7 at tt (-0.17 and +0.18 LSB on the schematic), and the cause is
+  not confirmed (`doc/design_notes.rst`, "Residue path layout").
+- The loop bench's operating point and the settled switched residue path agree on the RA output
+  common mode within 9 mV at tt (0.893 and 0.902 V), 5 mV at ss_cold and 17 mV at ff_hot. In that
+  run the switched copy sat in the loop bench; it has since moved to the settling bench. The OTA's
+  DC gain is 66.6, 67.4 and 64.5 dB.
+- `make bootstrap` at commit 341e832 (the bootstrap and its bench have not changed since) kept the
+  main switch's largest gate-source voltage under its oxide limit at every corner: 1.694 V at tt
+  against 1.80 V, 1.538 V against 1.62 V at ss_cold, and 1.840 V against 1.95 V at ff_hot.
 
 ![ramp at tt](doc/plots/ramp_tt.png)
 
 The plot is generated by `scripts/plot_ramp.py` from the tt ramp folder of the run above
 (`build/signoff/adc/spec/ramp/tt`).
 
+### Mismatch
+
+`make mismatch` runs the typical ramp with the extracted residue path over three fixed mismatch
+seeds (signoff's samples 1, 2 and 3 of `benches/mismatch.toml`), outside CI:
+
+| Seed | Worst code error | Codes off (of 100) | Worst transition shift |
+|---|---|---|---|
+| 1 | 1 LSB | 39 | 0.62 LSB |
+| 2 | **2 LSB** | 87 | 1.74 LSB |
+| 3 | **2 LSB** | 82 | 1.62 LSB |
+
+Two of the three seeds miss the 1 LSB of the ramp row (`make mismatch` at commit 4a6b9b2). In
+both, almost every code reads one above the ideal and the upper half two above, which is an offset
+of close to +1 LSB on top of the gain error of the nominal run. The offset's source was not
+isolated in this run. The specification's ramp rows are held without mismatch, so CI does not see
+this, and `signoff/pending` lists it.
+
+### Drawn residue path
+
+![residue path layout](doc/plots/residue_path_layout.png)
+
+The residue path is drawn by one Magic script, `layout/residue_path.tcl` (`make layout`), and the
+picture is made from its GDS by `layout/plot_layout.py`. It is 473.5 x 223.3 um (105,749 um2), DRC
+clean in the kit's KLayout deck and in Magic's full rules, and LVS-matched. Its extraction holds
+3.76 pF of wiring capacitance, of which 37 and 35 fF sit on the summing nodes and 86 and 84 fF
+on the RA outputs. The Cs, Cr and Cf units share one MIM array, with each Cs or Cr group split into
+two columns mirrored about its side's Cf and a dummy column at each end. The OTA's input pair is
+interdigitated ABBAABBA and its current sources alternate finger by finger. The planted missing
+via (`tests/faults/missing_via.patch`) is caught by LVS.
+
+### Crossed corners
+
+`make crossed` runs each block's shortest bench at seven crossings of process, supply, temperature
+and passives, outside CI. `doc/crossed_corners.rst` records every figure. Every block works there.
+The OTA's DC gain misses its 66 dB design target at three crossings (61.7 dB at ff, 1.62 V,
+85 C), and the fine comparator's offset sigma over 10 samples exceeds 5 mV at ss_cold and at sf,
+1.62 V, -20 C (listed in `signoff/pending`).
+
 ### Simulation time
 
-The first single ramp at tt (110 conversions, trapezoidal integration) took 2,438 s of one core.
-That is about 22 s a conversion for some 1,300 BSIM4 devices, plus 100 s of parsing. It is over
-40 minutes, so the ramp runs as four side-by-side slices of 25 conversions, each after its own
-10 warm-up conversions. In the final CI run on 8 cores, with every bench running at once, each
-bench took this much wall time (ngspice's own count):
+A ramp conversion takes about 600 time points of 4.1 Newton iterations each, three quarters of the
+time in the device equations. Each ramp slice holds 25 recorded conversions after 2 warm-up
+conversions. In the run above, with the machine shared by every bench, each long bench took this
+much wall time (ngspice's own count):
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ramp (longest of 4 slices) | 2,524 s | 2,448 s | void |
-| ramp15 (longest of 4 slices) | 2,441 s | - | - |
-| startup (one run) | 2,219 s | 1,254 s | 2,027 s |
+| ramp (longest of 4 slices) | 2,499 s | 1,651 s (run again) | 1,986 s (run again) |
+| ramp15 (longest of 4 slices) | 2,455 s | - | - |
+| startup (one run) | 1,833 s | 1,754 s | 2,291 s |
 
-The sign-off itself took 2,525 s of the run, and the whole of `.ci/run` 44 minutes.
+`.ci/run` prints the wall time of each long bench and of the whole run. The sign-off runs its
+configurations side by side, with the converter's seven long runs (four ramp benches and three
+start-up runs) started first.
 
 ## Set-up on a fresh machine
 
-The typical-corner ramp of the whole converter (four slices of about 14 minutes of one core each):
+The typical-corner ramp of the whole converter (four slices of about 15 minutes of one core each):
 
     make ramp
 
@@ -82,14 +131,19 @@ The tests (the logic's testbench is part of the sign-off, the measurements have 
 
     make test
 
-`.ci/run` installs what is missing, builds everything, runs `make test`, then `signoff run` on
-every configuration in `signoff/`, the bootstrap oxide check at every corner (`make bootstrap`),
-and prints the pending list and the time of each whole-converter bench.
-The project needs the `signoff` command, which is installed on this kind of machine and is the
-project's sign-off. Its last line alone says what is signed off: only `SIGNOFF PASS` is a sign-off.
-`SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`), which CI
-prints. The other tools are those of the machine: ngspice 45 with its Icarus shim (`ivlng.so`),
-xschem, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs pytest and numpy.
+`.ci/run` installs what is missing, builds everything (netlists, logic and the residue path's
+layout), runs `make test`, then `signoff run` on every configuration in `signoff/` side by side,
+the bootstrap oxide check at every corner (`make bootstrap`), and prints the pending list and the
+time of each whole-converter bench. The project needs the `signoff` command, which is installed on
+this kind of machine and is the project's sign-off. Its last line alone says what is signed off:
+only `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the pending
+list (`signoff/pending`), which CI prints. The other tools are those of the machine: ngspice 45
+with its Icarus shim (`ivlng.so`), xschem, Magic, Netgen, KLayout, Icarus Verilog and the sky130A
+PDK under `$PDK_ROOT`. `.ci/run` installs pytest and numpy.
+
+Longer runs are make targets outside CI: `make mismatch` (the ramp over three mismatch seeds),
+`make crossed` (the crossed corners) and `make compare-schematics` (netgen comparison of the
+redrawn leaf cells with an earlier revision).
 
 ## Ports
 
@@ -97,7 +151,7 @@ xschem, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs
 |---|---|---|
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V) |
 | VINP, VINN | input | differential input, 1.2 Vpp full scale around VCM |
-| VREFP, VREFN | input | ladder ends, 1.2 V and 0.6 V |
+| VREFP, VREFN | input | ends of both ladders, 1.2 V and 0.6 V |
 | VCM | input | 0.9 V, RA output common mode |
 | IBIAS | input | 20 uA into the IP |
 | CLK | input | 4 x fs (40 MHz at 10 MS/s), both edges used |
@@ -107,7 +161,8 @@ xschem, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs
 
 The output code is D = 16 j + F - 8, clipped to 0..127, with j the coarse ones count and F the fine
 ones count. A sample taken at the falling edge of TRACK (25 ns into a conversion) appears on D at
-the next conversion's start, 75 ns later.
+the next conversion's start, 75 ns later. The logic's outputs change 300 ps after their clock
+edges, the clock-to-output time of the kit's dfxtp_1 flip-flop at tt.
 
 ## Layout of the repository
 
@@ -115,9 +170,10 @@ the next conversion's start, 75 ns later.
 |---|---|
 | `cells/` | leaf cells, xschem schematics, netlisted into `build/xschem/` by `make` |
 | `spice/` | the assemblies `residue_path` and `adc` |
+| `layout/` | the Magic script that draws the residue path, and its picture's script |
 | `rtl/` | the logic in SystemVerilog, run in ngspice through d_cosim with Icarus |
-| `benches/` | ngspice testbenches and the logic's Icarus testbench |
-| `scripts/` | measurements (ramp code error, ramp slices) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
-| `tests/` | tests of the measurements, with their cases |
+| `benches/` | ngspice testbenches, the logic's Icarus testbench, the crossed-corner and mismatch configurations |
+| `scripts/` | measurements (ramp code error, ramp slices, oxide check, schematic comparison) |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | datasheet, design review table, design notes, crossed corners, plots |
+| `tests/` | tests of the measurements, with their cases, and the planted faults |
