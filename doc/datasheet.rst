@@ -6,11 +6,10 @@ at 1.8 V. Eight switched-capacitor subtractors sample the input and their own su
 at the sampling instant, while the coarse flash decides, so the residue amplifier only waits for
 the select switch and gets 48 ns of the 100 ns period to settle.
 
-Every figure below comes from ``signoff run`` on ``signoff/adc.toml`` and
-``signoff/residue_path.toml`` at commit 1dcb964 (the ramps at ss_cold and ff_hot from ``signoff sim``
-on the same circuit). The residue path is its Magic extraction (capacitance only) in every bench
-that holds it, and the rest of the converter is the schematic with junction areas and estimated
-wire loads.
+Every figure below comes from ``.ci/run`` on a clean clone at commit 71144cc, which ran
+``signoff run`` on ``signoff/adc.toml`` and ``signoff/residue_path.toml``. The residue path is its
+Magic extraction (capacitance only) in every bench that holds it, and the rest of the converter is
+the schematic with junction areas and estimated wire loads.
 
 Performance
 -----------
@@ -63,14 +62,14 @@ Performance
    * - RA differential phase margin
      - at least 60 deg
      - 96.55 deg
-     - 117.39 deg
+     - 117.34 deg
      - 92.29 deg
      - schematic
    * - RA common-mode phase margin
      - at least 60 deg
-     - 68.24 deg
-     - 71.27 deg
-     - 68.53 deg
+     - 68.06 deg
+     - 71.09 deg
+     - 68.31 deg
      - schematic
    * - OTA DC gain (design target)
      - at least 66 dB
@@ -91,10 +90,11 @@ Performance
      - -
      - RTL in Icarus
 
-In ``make bootstrap`` at commit 341e832 the bootstrap's main switch stayed under its oxide limit
-at every corner (largest gate-source voltage 1.694 V at tt, 1.538 V at ss_cold and 1.840 V at
-ff_hot, against the corner's supply or 1.95 V). The OTA's DC gain at ff_hot is under its 66 dB design target, which no locked row holds.
-The crossed corners are in ``doc/crossed_corners.rst``.
+In the same run ``make bootstrap`` kept the bootstrap's main switch under its oxide limit at every
+corner (largest gate-source voltage 1.694 V at tt, 1.538 V at ss_cold and 1.840 V at ff_hot,
+against the corner's supply or 1.95 V). The OTA's DC gain at ff_hot is under its 66 dB design
+target, which no locked row holds. The crossed corners are in ``doc/crossed_corners.rst``, and the
+mismatch ramp, which misses 1 LSB on two of three seeds, is in the README.
 
 .. image:: plots/ramp_tt.png
 

@@ -160,6 +160,9 @@ Corners and review repairs
 - **Comparator gates floating in the loop bench.** With the fine flash held in AMP, the
   preamplifier gates have no DC path, so they floated to VDD and the operating point needed gmin
   stepping. Each gate has 1 Gohm to the drain that resets it, as the loop breaks do.
+- **A good settling figure refused as unitless.** At sf, 1.62 V, -20 C the settling error was
+  0.26 mV, and signoff took the figure for one that lacks its unit's prefix. The crossed-corner
+  configuration lists ``error_mv`` under the bench's ``as_printed``.
 - **CI time.** A ramp conversion at tt takes about 600 time points with 4.1 Newton iterations each,
   and 74 % of the time goes into loading the device equations (123 s of 167 s in a 5-period run).
   In runs with no warm-up at tt and ss_cold, held at -212.1 mV, the first conversion after reset

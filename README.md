@@ -24,14 +24,12 @@ CLK (4 x fs) -> clock buffer -> logic -> phase driver        IBIAS -> bias -> OT
 
 ## Results
 
-The figures come from `signoff run signoff/adc.toml` and `signoff run signoff/residue_path.toml` on
-this repository at commit 1dcb964 (ngspice 45, gear integration, 2026-12-21), on one 8-core
-machine. In that run the ramp slices at ss_cold and ff_hot were stopped by the machine running out
-of memory (other simulations ran beside it), so those two ramps were run again with `signoff sim
-signoff/adc.toml ramp --corner ss_cold,ff_hot` on the same circuit. The residue path is simulated
-as its Magic extraction (capacitance only) in every bench that holds it: ramp, ramp15, startup,
-settling and the switched copy of the loop bench. The rest of the converter is the schematic with
-junction areas and estimated wire loads. The logic rows come from the RTL in Icarus.
+The figures come from `.ci/run` on a clean clone of this repository at commit 71144cc (ngspice 45,
+gear integration, 2026-12-21), which ran `signoff run` on `signoff/adc.toml` and
+`signoff/residue_path.toml` in 38 minutes on 8 cores. The residue path is simulated as its Magic
+extraction (capacitance only) in every bench that holds it: ramp, ramp15, startup and settling. The
+rest of the converter is the schematic with junction areas and estimated wire loads, and the loop
+bench holds the residue amplifier's schematic cells. The logic rows come from the RTL in Icarus.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -40,8 +38,8 @@ junction areas and estimated wire loads. The logic rows come from the RTL in Ica
 | power: total power at 10 MS/s | <= 8 mW | 2.379 mW | - | - | schematic, extracted residue path |
 | startup: conversions after reset to valid codes | <= 10 | 3 | 3 | 2 | schematic, extracted residue path |
 | settling, settling_extracted: residue error 40 ns after select | <= 10 mV | 4.78 mV | 4.14 mV | 8.05 mV | extracted residue path |
-| phase_margin: RA differential phase margin | >= 60 deg | 96.55 deg | 117.39 deg | 92.29 deg | schematic |
-| cm_phase_margin: RA common-mode phase margin | >= 60 deg | 68.24 deg | 71.27 deg | 68.53 deg | schematic |
+| phase_margin: RA differential phase margin | >= 60 deg | 96.55 deg | 117.34 deg | 92.29 deg | schematic |
+| cm_phase_margin: RA common-mode phase margin | >= 60 deg | 68.06 deg | 71.09 deg | 68.31 deg | schematic |
 | fine_offset_sigma: fine comparator offset sigma, 30 samples | <= 5 mV | 1.34 mV | - | - | schematic |
 | logic_bench: logic testbench mismatches | 0 | 0 | - | - | RTL in Icarus |
 | logic_reset: unknown outputs after reset | 0 | 0 | - | - | RTL in Icarus |
@@ -50,16 +48,16 @@ Beside the rows:
 
 - The worst transition shift that the ramp's codes prove (`transition_shift_lsb`) is 0.62 LSB at tt,
   0.64 LSB at ss_cold and 0.91 LSB at ff_hot, and 0.91 LSB at 15 MS/s. Every shift pulls the
-  transitions toward mid-scale, and 37 of the 100 tt codes are one code off. The extracted residue path carries a residue error of -0.39
-  and +0.49 LSB in ranges 0 and 7 at tt (-0.17 and +0.18 LSB on the schematic), and the cause is
-  not confirmed (`doc/design_notes.rst`, "Residue path layout").
-- The loop bench's operating point and the settled switched residue path agree on the RA output
-  common mode within 9 mV at tt (0.893 and 0.902 V), 5 mV at ss_cold and 17 mV at ff_hot. In that
-  run the switched copy sat in the loop bench; it has since moved to the settling bench. The OTA's
-  DC gain is 66.6, 67.4 and 64.5 dB.
-- `make bootstrap` at commit 341e832 (the bootstrap and its bench have not changed since) kept the
-  main switch's largest gate-source voltage under its oxide limit at every corner: 1.694 V at tt
-  against 1.80 V, 1.538 V against 1.62 V at ss_cold, and 1.840 V against 1.95 V at ff_hot.
+  transitions toward mid-scale, and 37 of the 100 tt codes are one code off. The extracted residue
+  path carries a residue error of -0.39 and +0.49 LSB in ranges 0 and 7 at tt (-0.17 and
+  +0.18 LSB on the schematic), and the cause is not confirmed (`doc/design_notes.rst`, "Residue
+  path layout").
+- The loop bench's operating point and the settling bench's switched residue path agree on the RA
+  output common mode within 6 mV at tt (0.894 and 0.900 V), 3 mV at ss_cold and 14 mV at ff_hot.
+  The OTA's DC gain is 66.6, 67.4 and 64.5 dB.
+- The bootstrap's largest gate-source voltage stays under its oxide limit at every corner
+  (`make bootstrap`): 1.694 V at tt against 1.80 V, 1.538 V against 1.62 V at ss_cold, and
+  1.840 V against 1.95 V at ff_hot.
 
 ![ramp at tt](doc/plots/ramp_tt.png)
 
@@ -113,13 +111,14 @@ much wall time (ngspice's own count):
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ramp (longest of 4 slices) | 2,499 s | 1,651 s (run again) | 1,986 s (run again) |
-| ramp15 (longest of 4 slices) | 2,455 s | - | - |
-| startup (one run) | 1,833 s | 1,754 s | 2,291 s |
+| ramp (longest of 4 slices) | 2,078 s | 2,048 s | 2,037 s |
+| ramp15 (longest of 4 slices) | 2,024 s | - | - |
+| startup (one run) | 1,407 s | 1,350 s | 1,876 s |
 
-`.ci/run` prints the wall time of each long bench and of the whole run. The sign-off runs its
-configurations side by side, with the converter's seven long runs (four ramp benches and three
-start-up runs) started first.
+The whole of `.ci/run` took 2,283 s (38 minutes), against 44 minutes for the first circuit with 10
+warm-up conversions a slice and no layout. It prints the wall time of each long bench and of the
+whole run. The sign-off runs its configurations side by side, and the converter's run takes seven
+jobs, so that its four ramp benches and three start-up runs fit in one wave.
 
 ## Set-up on a fresh machine
 
