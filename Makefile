@@ -31,7 +31,7 @@ build/logic/adc_logic.vvp: rtl/adc_logic.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
 
-build/logic/logic_tb.vvp: rtl/adc_logic.sv benches/logic_tb.sv
+build/logic/logic_tb.vvp: rtl/adc_logic.sv model/adc_model.sv benches/logic_tb.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 

@@ -1,4 +1,4 @@
-// Self-checking testbench of the ADC logic: reset, phase timing, select and correction.
+// Self-checking testbench of the ADC logic, alone and inside the real-number model.
 `timescale 1ns / 1ps
 
 module logic_tb;
@@ -16,6 +16,15 @@ module logic_tb;
     int checks = 0;
 
     adc_logic dut (.*);
+
+    // The model's own copy of the logic converts known inputs on the same clock.
+    logic       model_rst_n = 1'b0;
+    real        model_vin = 0.0;
+    logic [6:0] model_d;
+    logic       model_dvalid;
+    bit         model_done = 1'b0;
+
+    adc_model converter (.vin(model_vin), .clk, .rst_n(model_rst_n), .d(model_d), .dvalid(model_dvalid));
 
     always #12.5 clk = ~clk;
 
@@ -35,13 +44,38 @@ module logic_tb;
     endtask
 
     task automatic count_unknown(input string when);
-        logic [19:0] all_outputs;
-        all_outputs = {track, strc, amp, strf, sel, d, dvalid};
-        for (int i = 0; i < 20; i++)
+        logic [27:0] all_outputs;
+        all_outputs = {track, strc, amp, strf, sel, d, dvalid, model_d, model_dvalid};
+        for (int i = 0; i < 28; i++)
             if (all_outputs[i] !== 1'b0 && all_outputs[i] !== 1'b1) begin
                 unknown_outputs++;
                 $display("UNKNOWN output bit %0d %s", i, when);
             end
+    endtask
+
+    // IDEAL CONVERTER
+    localparam real LSB = 1.2 / 128;
+
+    function automatic int ideal_code(input real vin);
+        int code;
+        code = $rtoi($floor((vin + 0.6) / LSB));
+        return code < 0 ? 0 : (code > 127 ? 127 : code);
+    endfunction
+
+    // Inputs applied from each TRACK rise; the word of input n is checked one conversion later.
+    real inputs [$];
+
+    task automatic model_convert(input bit after_reset);
+        for (int n = 0; n <= inputs.size(); n++) begin
+            @(posedge converter.track);
+            if (n < inputs.size()) model_vin = inputs[n];
+            #1;
+            if (n == 0 && after_reset)
+                check(!model_dvalid && model_d == 0, "model: DVALID low until the first conversion after reset");
+            else if (n > 0)
+                check(model_dvalid && model_d == 7'(ideal_code(inputs[n - 1])),
+                      $sformatf("model: D = %0d for %.5f V, got %0d", ideal_code(inputs[n - 1]), inputs[n - 1], model_d));
+        end
     endtask
 
     // One conversion, called 1 ns after its rise 0: thermometers appear as the comparators would give them.
@@ -93,14 +127,47 @@ module logic_tb;
         #1 count_unknown("in a second reset");
         check(!track && !amp && sel == 0 && !dvalid, "second reset clears the outputs");
 
+        wait (model_done);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end
 
+    // MODEL AROUND THE LOGIC
+    // Every code centre, and 0.1 LSB either side of every transition, on the ideal model.
     initial begin
-        #20000;
+        for (int k = 0; k < 128; k++) inputs.push_back(-0.6 + (k + 0.5) * LSB);
+        for (int k = 1; k < 128; k++) begin
+            inputs.push_back(-0.6 + (k - 0.1) * LSB);
+            inputs.push_back(-0.6 + (k + 0.1) * LSB);
+        end
+        inputs.push_back(-0.75);                            // beyond both ends
+        inputs.push_back(0.75);
+
+        repeat (3) @(posedge clk);
+        @(negedge clk) model_rst_n = 1'b1;
+        model_convert(1'b1);
+
+        // reset in mid-AMP, then the same inputs in the other order
+        @(posedge converter.amp);
+        #20 model_rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        #1 count_unknown("in the model's reset");
+        check(!model_dvalid && model_d == 0, "model: reset clears D and DVALID");
+        @(negedge clk) model_rst_n = 1'b1;
+        for (int n = 0; n < inputs.size() / 2; n++) begin
+            real swap;
+            swap = inputs[n];
+            inputs[n] = inputs[inputs.size() - 1 - n];
+            inputs[inputs.size() - 1 - n] = swap;
+        end
+        model_convert(1'b1);
+        model_done = 1'b1;
+    end
+
+    initial begin
+        #200000;
         $display("FAIL: time-out");
         $display("failures = %0d", failures + 1);
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""Real-number model of the converter at one corner.
+
+The block simulations of model_params give the nominal parameters and the mismatch sigmas at
+the corner that signoff sets. Each fixed-seed draw perturbs them, the SystemVerilog model
+converts a slow ramp and a coherent sine in Icarus, and linearity measures the codes.
+"""
+import argparse
+import concurrent.futures
+import json
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import linearity  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SOURCES = ["rtl/adc_logic.sv", "model/adc_model.sv", "model/model_tb.sv"]
+LSB = 1.2 / 128
+SAMPLE_RATE = 10e6
+
+# error terms that a draw can carry, for the budget runs
+TERMS = ("ladder", "comparator", "gain", "settling", "noise")
+
+
+class ModelError(Exception):
+    pass
+
+
+# INPUTS
+
+def ramp_samples(hits_per_code=64, overrange_codes=2):
+    """A slow ramp over the full scale and overrange_codes beyond each end, symmetric about zero."""
+    span = 0.6 + overrange_codes * LSB
+    count = hits_per_code * (128 + 2 * overrange_codes)
+    return np.linspace(-span, span, count)
+
+
+def sine_samples(count=4096, cycles=1229, amplitude=0.6 - LSB / 2):
+    """Coherent sine: cycles is prime, so every sample falls on its own phase (1229 of 4096 at 10 MS/s is 3.0 MHz)."""
+    return amplitude * np.sin(2 * np.pi * cycles * np.arange(count) / count + 0.1)
+
+
+# PARAMETERS
+
+def ladder_with_mismatch(taps, sigma, rng):
+    """Taps of a resistor string whose segments carry relative errors of the given sigma.
+
+    The ends stay where the references hold them, and every segment keeps its nominal drop
+    apart from its own error, so the taps move as the running sum of the errors.
+    """
+    taps = np.asarray(taps, dtype=float)
+    drops = np.diff(taps) * (1 + sigma * rng.standard_normal(len(taps) - 1))
+    return taps[0] + (taps[-1] - taps[0]) * np.concatenate([[0.0], np.cumsum(drops)]) / drops.sum()
+
+
+def draw(params, seed, terms=TERMS):
+    """One converter: the nominal parameters with mismatch drawn for the terms listed.
+
+    Systematic parts (taps, gains, offsets and settling at the corner) come with their term, and
+    so do the random parts drawn with this seed. A term left out is ideal.
+    """
+    rng = np.random.default_rng(seed)
+    ideal_taps = 0.6 + 0.01875 * np.arange(33)
+    values = {"seed": [seed]}
+
+    if "ladder" in terms:
+        values["tap"] = ladder_with_mismatch(params["taps_v"], params["segment_sigma"], rng)
+        values["flash_tap"] = ladder_with_mismatch(params["flash_taps_v"], params["flash_segment_sigma"], rng)
+    else:
+        values["tap"] = values["flash_tap"] = ideal_taps
+
+    if "comparator" in terms:
+        offset, sigma = params["comparator_offset_v"], params["comparator_offset_sigma_v"]
+        values["coarse_offset"] = offset + sigma * rng.standard_normal(7)
+        values["fine_offset"] = offset + sigma * rng.standard_normal(31)
+    else:
+        values["coarse_offset"], values["fine_offset"] = np.zeros(7), np.zeros(31)
+
+    residue = params["residue"]
+    if "gain" in terms:
+        values["gain"] = np.array([r["gain"] for r in residue]) * (1 + params["residue_gain_sigma"] * rng.standard_normal(8))
+        values["offset"] = np.array([r["offset_v"] for r in residue]) + params["residue_offset_sigma_v"] * rng.standard_normal(8)
+    else:
+        values["gain"], values["offset"] = np.full(8, 4.0), np.zeros(8)
+
+    values["settling"] = np.array([r["settling_error"] for r in residue]) if "settling" in terms else np.zeros(8)
+
+    noise = "noise" in terms
+    values["sampled_noise"] = [params["sampled_noise_v"] if noise else 0.0]
+    values["ra_noise"] = [params["ra_noise_v"] if noise else 0.0]
+    values["comparator_noise"] = [params["comparator_noise_v"] if noise else 0.0]
+    return values
+
+
+def write_parameters(path, values):
+    """The model's parameter file: one 'name index value' a line."""
+    first = {"coarse_offset": 1, "fine_offset": 1}
+    lines = []
+    for name, array in values.items():
+        for offset, value in enumerate(np.atleast_1d(array)):
+            index = first.get(name, 0) + offset
+            if not np.isfinite(value):
+                raise ModelError(f"{name}[{index}] is {value}")
+            lines.append(f"{name} {index} {value:.9g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# MODEL RUNS
+
+def compile_model(folder):
+    binary = folder / "model.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / source) for source in SOURCES)],
+                          capture_output=True, text=True)
+    if done.returncode or not binary.exists():
+        raise ModelError(f"iverilog failed: {done.stderr.strip()[:400]}")
+    return binary
+
+
+def convert(binary, parameter_file, samples, codes_path):
+    """Codes of the model for these input samples, also left in codes_path."""
+    inputs = codes_path.with_name(codes_path.stem + "_input.txt")
+    np.savetxt(inputs, samples, fmt="%.9f")
+    codes_path.unlink(missing_ok=True)
+    arguments = ["vvp", "-n", str(binary), f"+input={inputs}", f"+codes={codes_path}"]
+    if parameter_file is not None:
+        arguments.append(f"+params={parameter_file}")
+    done = subprocess.run(arguments, capture_output=True, text=True)
+    if done.returncode or "$finish called" not in done.stdout + done.stderr or not codes_path.exists():
+        raise ModelError(f"model run {codes_path.name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    codes = linearity.read_codes(codes_path)
+    if len(codes) != len(samples):
+        raise ModelError(f"{codes_path.name}: {len(codes)} codes for {len(samples)} samples")
+    return codes
+
+
+def run_draw(binary, folder, params, seed, terms=TERMS, tag="draw"):
+    """(DNL, INL, SNDR, offset, missing codes) of one draw."""
+    parameter_file = folder / f"{tag}{seed}.params"
+    write_parameters(parameter_file, draw(params, seed, terms))
+    ramp = convert(binary, parameter_file, ramp_samples(), folder / f"{tag}{seed}_ramp_codes.txt")
+    sine = convert(binary, parameter_file, sine_samples(), folder / f"{tag}{seed}_sine_codes.txt")
+    static = linearity.histogram_linearity(ramp)
+    return {"seed": seed, "dnl_lsb": static.dnl_lsb, "inl_lsb": static.inl_lsb,
+            "offset_lsb": static.offset_lsb, "missing_codes": len(static.missing_codes),
+            "sndr_db": linearity.sndr_db(sine)}
+
+
+def run_draws(binary, folder, params, seeds, terms=TERMS, tag="draw", workers=2):
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda seed: run_draw(binary, folder, params, seed, terms, tag), seeds))
+
+
+def worst(results):
+    """Worst DNL, INL and SNDR over the draws, each with the seed that gave it."""
+    dnl = max(results, key=lambda r: r["dnl_lsb"])
+    inl = max(results, key=lambda r: r["inl_lsb"])
+    sndr = min(results, key=lambda r: r["sndr_db"])
+    return {"dnl_lsb": dnl["dnl_lsb"], "dnl_seed": dnl["seed"], "inl_lsb": inl["inl_lsb"], "inl_seed": inl["seed"],
+            "sndr_db": sndr["sndr_db"], "sndr_seed": sndr["seed"]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--draws", type=int, default=30, help="fixed-seed mismatch draws")
+    parser.add_argument("--workers", type=int, default=4, help="simulations side by side")
+    parser.add_argument("--params", type=pathlib.Path, help="parameters measured before, instead of the block runs")
+    parser.add_argument("--budget", action="store_true", help="also each error term alone, for the error budget")
+    arguments = parser.parse_args(argv)
+
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        if arguments.params:
+            params = json.loads(arguments.params.read_text())
+        else:
+            import model_params
+            params = model_params.measure(folder, mismatch=True, workers=arguments.workers)
+        binary = compile_model(folder)
+        seeds = [1000 + index for index in range(arguments.draws)]
+        results = run_draws(binary, folder, params, seeds, workers=arguments.workers)
+        budget = {term: worst(run_draws(binary, folder, params, seeds, (term,), term, arguments.workers))
+                  for term in TERMS} if arguments.budget else {}
+    except (ModelError, linearity.MeasureError, OSError, KeyError, ValueError) as problem:
+        print(f"model_bench: {problem}", file=sys.stderr)
+        return 1
+
+    (folder / "model_results.json").write_text(json.dumps({"draws": results, "budget": budget}, indent=1))
+    for result in results:
+        print(f"draw {result['seed']}: dnl {result['dnl_lsb']:.3f} inl {result['inl_lsb']:.3f} "
+              f"sndr {result['sndr_db']:.2f} offset {result['offset_lsb']:+.3f} missing {result['missing_codes']}")
+    for term, figures in budget.items():
+        print(f"budget {term}: dnl {figures['dnl_lsb']:.3f} inl {figures['inl_lsb']:.3f} sndr {figures['sndr_db']:.2f}")
+    figures = worst(results)
+    print(f"draws = {len(results)}")
+    print(f"dnl_lsb = {figures['dnl_lsb']:.4f}")
+    print(f"inl_lsb = {figures['inl_lsb']:.4f}")
+    print(f"sndr_db = {figures['sndr_db']:.3f}")
+    print(f"missing_codes = {max(r['missing_codes'] for r in results)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
