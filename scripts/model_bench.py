@@ -97,6 +97,12 @@ def draw(params, seed, terms=TERMS):
     return values
 
 
+def nominal(params, seed=1):
+    """The converter at the corner with no mismatch: every sigma taken as zero."""
+    sigmas = ("segment_sigma", "flash_segment_sigma", "residue_gain_sigma", "residue_offset_sigma_v", "comparator_offset_sigma_v")
+    return draw({**params, **{name: 0.0 for name in sigmas}}, seed)
+
+
 def write_parameters(path, values):
     """The model's parameter file: one 'name index value' a line."""
     first = {"coarse_offset": 1, "fine_offset": 1}

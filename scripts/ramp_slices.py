@@ -64,6 +64,37 @@ def collect(folder, returncode, warmup, conversions):
     return vin, ideal, code, 1e3 * float(found[1]), float(elapsed[0]) if elapsed else float("nan")
 
 
+def run_slices(run_folder, period, slices, conversions, warmup):
+    """Run every slice side by side; (inputs, ideal codes, output codes, power in mW, longest
+    elapsed seconds) of the whole ramp, or MeasureError naming the slices that failed."""
+    ramp = points(slices * conversions)
+    jobs = []
+    for index in range(slices):
+        folder = run_folder / f"slice{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        part = ramp[index * conversions:(index + 1) * conversions]
+        slice_deck(folder, period, warmup, part[0], part[-1], conversions)
+        log = open(folder / "run.log", "w")
+        jobs.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+
+    failed, results, power, seconds = [], [], [], []
+    for folder, log, job in jobs:
+        job.wait()
+        log.close()
+        try:
+            *result, milliwatts, elapsed = collect(folder, job.returncode, warmup, conversions)
+        except ramp_error.MeasureError as problem:
+            failed.append(f"{folder.name} ({problem})")
+            continue
+        results.append(result)
+        power.append(milliwatts)
+        seconds.append(elapsed)
+    if failed:
+        raise ramp_error.MeasureError(f"failed slices: {', '.join(failed)}")
+    vin, ideal, code = (np.concatenate(column) for column in zip(*results))
+    return vin, ideal, code, float(np.mean(power)), max(seconds)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--period", default="100n", help="conversion period, as ngspice reads it")
@@ -73,35 +104,16 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     run_folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/ramp_slices")).resolve()
-    ramp = points(arguments.slices * arguments.conversions)
-    jobs = []
-    for index in range(arguments.slices):
-        folder = run_folder / f"slice{index}"
-        folder.mkdir(parents=True, exist_ok=True)
-        part = ramp[index * arguments.conversions:(index + 1) * arguments.conversions]
-        slice_deck(folder, arguments.period, arguments.warmup, part[0], part[-1], arguments.conversions)
-        log = open(folder / "run.log", "w")
-        jobs.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
-
-    failed, results, power, seconds = [], [], [], []
-    for folder, log, job in jobs:
-        job.wait()
-        log.close()
-        try:
-            *result, milliwatts, elapsed = collect(folder, job.returncode, arguments.warmup, arguments.conversions)
-        except ramp_error.MeasureError as problem:
-            failed.append(f"{folder.name} ({problem})")
-            continue
-        results.append(result)
-        power.append(milliwatts)
-        seconds.append(elapsed)
-    if failed:
-        print(f"ramp_slices: failed slices: {', '.join(failed)}", file=sys.stderr)
+    try:
+        vin, ideal, code, power, seconds = run_slices(run_folder, arguments.period, arguments.slices,
+                                                      arguments.conversions, arguments.warmup)
+    except ramp_error.MeasureError as problem:
+        print(f"ramp_slices: {problem}", file=sys.stderr)
         return 1
 
-    ramp_error.report(*(np.concatenate(column) for column in zip(*results)))
-    print(f"power_mw = {np.mean(power):.4f}")
-    print(f"slice_elapsed_s = {max(seconds):.0f}")
+    ramp_error.report(vin, ideal, code)
+    print(f"power_mw = {power:.4f}")
+    print(f"slice_elapsed_s = {seconds:.0f}")
     return 0
 
 
