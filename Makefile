@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 COMPARE_REV ?= 8ceab37
 COMPARED := subtractor select ota cmfb feedback comparator
 
-.PHONY: all setup netlists logic layout test ramp mismatch bootstrap crossed signoff compare-schematics clean
+.PHONY: all setup netlists logic layout test ramp model budget mismatch bootstrap crossed signoff compare-schematics clean
 
 all: netlists logic layout
 
@@ -43,6 +43,21 @@ test: setup all
 
 ramp: setup all
 	signoff sim signoff/adc.toml ramp --corner tt
+
+# MODEL
+# The block simulations need signoff's cells, so the model runs as its bench at tt. Its code files
+# (the first draw's slow ramp and sine) are copied to build/model.
+MODEL_RUN := build/model/spec/model/tt
+
+model: setup all
+	signoff sim signoff/adc.toml model --corner tt --out build/model
+	cp $(MODEL_RUN)/draw1000_ramp_codes.txt build/model/ramp_codes.txt
+	cp $(MODEL_RUN)/draw1000_sine_codes.txt build/model/sine_codes.txt
+
+# each error term of the budget alone, on the parameters of the last make model
+budget: setup
+	@test -s $(MODEL_RUN)/params.json || { echo "run make model first"; exit 1; }
+	SIGNOFF_DIR=build/budget python3 scripts/model_bench.py --params $(MODEL_RUN)/params.json --budget --draws 30
 
 # three fixed mismatch seeds of the typical ramp side by side, outside CI
 mismatch: setup all
