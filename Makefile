@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 COMPARE_REV ?= 8ceab37
 COMPARED := subtractor select ota cmfb feedback comparator
 
-.PHONY: all setup netlists logic layout test ramp mismatch bootstrap crossed signoff compare-schematics clean
+.PHONY: all setup netlists logic layout test ramp mismatch bootstrap crossed bist signoff compare-schematics clean
 
 all: netlists logic layout
 
@@ -86,6 +86,25 @@ build/crossed/%.log:
 	stem=$*; bench=$${stem%%_*}; corner=$${stem#*_}; \
 	signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossed/$* > $@.part 2>&1; \
 	mv $@.part $@
+
+# SELF-TEST
+# Quantized ramps (and the code files in BIST_CODES) through the self-test's testbench against
+# linearity.py, then a synthesis of adc_digital that fails on a latch and prints its cell count.
+BIST_CODES ?=
+BIST_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+BIST_RTL := rtl/adc_logic.sv rtl/adc_bist.sv rtl/adc_digital.sv
+
+bist: setup
+	@mkdir -p build/bist
+	python3 scripts/bist_check.py --examples build/bist/codes $(BIST_CODES) > build/bist/check.log 2>&1; \
+	    status=$$?; cat build/bist/check.log; \
+	    if grep -q '^bist_disagreements = [1-9]' build/bist/check.log; then status=1; fi; \
+	    exit $$status
+	yosys -q -l build/bist/synth.log -p "read_slang $(BIST_RTL) --top adc_digital; \
+	    synth -flatten -top adc_digital; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH*; \
+	    dfflibmap -liberty $(BIST_LIB); abc -D 16700 -liberty $(BIST_LIB); opt_clean -purge; \
+	    tee -q -o build/bist/cells.txt stat -liberty $(BIST_LIB)"
+	@grep -m1 -E '[0-9]+ +[0-9.E+]+ +cells' build/bist/cells.txt
 
 signoff: all
 	signoff run signoff/adc.toml

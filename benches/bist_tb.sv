@@ -5,7 +5,7 @@ module bist_tb;
 
     localparam int WARMUP = 4;
     localparam int READ_WAIT = 48;        // CLK cycles from an address to its data
-    localparam int EVALUATION_LIMIT = 2000;
+    localparam int EVALUATION_LIMIT = 4000;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -72,6 +72,36 @@ module bist_tb;
         value = data;
     endtask
 
+    // RAMP
+    // Conversion n is sampled at rise 1 of conversion n + 1, so capture rises just after the
+    // sample of the last warm-up conversion and falls just after that of the last code.
+    int ramp[$];
+
+    task automatic run_ramp();
+        for (int n = 0; n < WARMUP; n++) begin
+            next_conversion();
+            present(64);
+        end
+        foreach (ramp[n]) begin
+            next_conversion();
+            present(ramp[n]);
+            @(posedge clk);
+            #1 if (n == 0) capture = 1'b1;
+        end
+        next_conversion();
+        present(64);
+        @(posedge clk);
+        #1 capture = 1'b0;
+    endtask
+
+    task automatic wait_done();
+        for (int cycle = 0; cycle < EVALUATION_LIMIT && !done; cycle++) @(posedge clk);
+        if (!done) begin
+            $display("bench_error: done not raised within %0d cycles", EVALUATION_LIMIT);
+            bench_errors++;
+        end
+    endtask
+
     initial begin
         string       path;
         int          file, status, code;
@@ -112,30 +142,18 @@ module bist_tb;
         repeat (3) @(posedge clk);
         #1 count_unknown("after reset");
 
-        // RAMP
-        // Conversion n is sampled at rise 1 of conversion n + 1, so capture rises just after
-        // the sample of the last warm-up conversion and falls just after that of the last code.
-        for (int n = 0; n < WARMUP; n++) begin
-            next_conversion();
-            present(64);
-        end
-        foreach (codes[n]) begin
-            next_conversion();
-            present(codes[n]);
-            @(posedge clk);
-            #1 if (n == 0) capture = 1'b1;
-        end
-        next_conversion();
-        present(64);
-        @(posedge clk);
-        #1 capture = 1'b0;
-
-        // EVALUATION
-        for (int cycle = 0; cycle < EVALUATION_LIMIT && !done; cycle++) @(posedge clk);
-        if (!done) begin
-            $display("bench_error: done not raised within %0d cycles", EVALUATION_LIMIT);
-            bench_errors++;
-        end
+        // A complete run and an aborted one come first, so the real run shows that every
+        // capture starts from an empty histogram.
+        repeat (300) ramp.push_back(100);
+        run_ramp();
+        wait_done();
+        ramp.delete();
+        repeat (200) ramp.push_back(30);
+        run_ramp();
+        repeat (150) @(posedge clk);
+        ramp = codes;
+        run_ramp();
+        wait_done();
 
         // READOUT
         for (int number = 0; number <= 12; number++) read_register(number, register_value[number]);

@@ -5,9 +5,9 @@
 // A sine would need the arcsine correction of the code density, which is not done here.
 //
 // The histogram of codes 1 to 126 circulates in a ring of plain flip-flops, one word a clock,
-// because a random-access array of enable flops with its read multiplexer is about twice the
-// size. A code waits in a small cache until its word comes round. A slow ramp keeps the codes
-// of one turn (32 conversions) to a few neighbours, and a cache overflow is flagged.
+// because a random-access array of enable flops with its read multiplexer takes about a thousand
+// cells more. A code waits in a small cache until its word comes round. A slow ramp keeps the
+// codes of one turn (32 conversions) to a few neighbours, and a cache overflow is flagged.
 
 module adc_bist (
     input  logic        clk,
@@ -28,8 +28,11 @@ module adc_bist (
     localparam int END_BITS = 11;       // signed, up to 16 LSB of offset at 64 hits a code
     localparam int SUM_BITS = 16;
     localparam int ERROR_BITS = 23;     // 125 x 126 x 255 < 2^22, signed
+    localparam int INCREMENT_BITS = 18; // 126 h - S, signed
+    localparam int LOW_BITS = 12;       // the scan adds E in two halves
+    localparam int GROUP = 7;           // words taken from the ring in one turn, 126 = 18 x 7
     localparam int QUOTIENT_BITS = 17;  // the result and a rounding bit
-    localparam int LAST_STEP = QUOTIENT_BITS + 1;
+    localparam int LAST_STEP = QUOTIENT_BITS + 2;
 
     localparam logic [HIT_BITS-1:0] HIT_FULL = '1;
     localparam logic [END_BITS-1:0] END_HIGH = {1'b0, {(END_BITS - 1){1'b1}}};
@@ -53,7 +56,7 @@ module adc_bist (
     localparam logic [3:0] TOTAL = 4'd11;
     localparam logic [3:0] INNER = 4'd12;
 
-    typedef enum logic [2:0] {IDLE, COUNT, WAIT, SUM, SCAN, READOUT} state_t;
+    typedef enum logic [2:0] {IDLE, COUNT, GATHER, PROCESS, READOUT} state_t;
 
     state_t state;
 
@@ -78,21 +81,13 @@ module adc_bist (
         end
     end
 
-    // SYNCHRONIZERS
+    // CAPTURE SYNCHRONIZER
     logic [2:0] capture_sync;
     logic       capture_rise, capture_fall;
-    logic [3:0] address_meta, address_sync;
 
     always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            capture_sync <= 3'b000;
-            address_meta <= 4'd0;
-            address_sync <= 4'd0;
-        end else begin
-            capture_sync <= {capture_sync[1:0], capture};
-            address_meta <= address;
-            address_sync <= address_meta;
-        end
+        if (!rst_n) capture_sync <= 3'b000;
+        else        capture_sync <= {capture_sync[1:0], capture};
     end
 
     assign capture_rise = capture_sync[1] && !capture_sync[2];
@@ -102,6 +97,7 @@ module adc_bist (
     logic                       counting, inner_sample, bypass, to_entry;
     logic signed [END_BITS-1:0] end_difference;    // hits of code 127 less those of code 0
     logic                       low_seen, high_seen, end_full;
+    logic [SUM_BITS-1:0]        sum;               // hits of codes 1 to 126
     logic [15:0]                total;
     logic [6:0]                 position;          // code whose word is at the head of the ring
 
@@ -110,34 +106,12 @@ module adc_bist (
     assign bypass       = inner_sample && d == position;
     assign to_entry     = inner_sample && d != position;
 
-    always_ff @(posedge clk) begin
-        if (!rst_n || capture_rise) begin
-            end_difference <= '0;
-            low_seen       <= 1'b0;
-            high_seen      <= 1'b0;
-            end_full       <= 1'b0;
-            total          <= '0;
-        end else if (counting) begin
-            if (d == 7'd0) begin
-                low_seen <= 1'b1;
-                if (end_difference != END_LOW) end_difference <= end_difference - 1'b1;
-                else                           end_full       <= 1'b1;
-            end
-            if (d == 7'(TOP)) begin
-                high_seen <= 1'b1;
-                if (end_difference != END_HIGH) end_difference <= end_difference + 1'b1;
-                else                            end_full       <= 1'b1;
-            end
-            if (total != TOTAL_FULL) total <= total + 1'b1;
-        end
-    end
-
     // CACHE
     logic [ENTRIES-1:0]                 entry_valid, flush_hit, match, allocate;
     logic [ENTRIES-1:0][6:0]            entry_code;
     logic [ENTRIES-1:0][ENTRY_BITS-1:0] entry_count;
     logic [ENTRY_BITS-1:0]              flush_count;
-    logic                               overflow;
+    logic                               lost, overflow;     // a code found no free cache entry
 
     for (genvar i = 0; i < ENTRIES; i++) begin : entry
         assign flush_hit[i] = entry_valid[i] && entry_code[i] == position;
@@ -148,6 +122,8 @@ module adc_bist (
             assign allocate[i] = !entry_valid[i] && &entry_valid[i-1:0];
         end
     end
+
+    assign lost = to_entry && match == '0 && allocate == '0;
 
     always_comb begin
         flush_count = '0;
@@ -171,59 +147,106 @@ module adc_bist (
                     entry_valid[i] <= 1'b0;
                 end
             end
-            if (to_entry && match == '0 && allocate == '0) overflow <= 1'b1;
+            if (lost) overflow <= 1'b1;
+        end
+    end
+
+    // COUNTERS
+    always_ff @(posedge clk) begin
+        if (!rst_n || capture_rise) begin
+            end_difference <= '0;
+            low_seen       <= 1'b0;
+            high_seen      <= 1'b0;
+            end_full       <= 1'b0;
+            sum            <= '0;
+            total          <= '0;
+        end else if (counting) begin
+            if (d == 7'd0) begin
+                low_seen <= 1'b1;
+                if (end_difference != END_LOW) end_difference <= end_difference - 1'b1;
+                else                           end_full       <= 1'b1;
+            end
+            if (d == 7'(TOP)) begin
+                high_seen <= 1'b1;
+                if (end_difference != END_HIGH) end_difference <= end_difference + 1'b1;
+                else                            end_full       <= 1'b1;
+            end
+            if (inner_sample && !lost) sum   <= sum + 1'b1;
+            if (total != TOTAL_FULL)   total <= total + 1'b1;
         end
     end
 
     // RING
     // A turn after reset or after capture rises writes zeros, plus what arrived for each code.
-    // The scan also leaves zeros, so the ring does not toggle in normal operation.
+    // The scan also leaves zeros, so the ring holds zeros in normal operation.
     logic [WORDS-1:0][HIT_BITS-1:0] ring;
     logic [6:0]                     clear_left;
+    logic                           clearing;
     logic [HIT_BITS:0]              head_sum;
     logic [HIT_BITS-1:0]            word;              // head word with its cached hits
     logic                           inner_full;
+    logic                           taking;            // the scan takes the head word
 
-    assign head_sum = (clear_left != '0 ? '0 : {1'b0, ring[0]}) + flush_count + bypass;
+    assign head_sum = (clearing ? '0 : {1'b0, ring[0]}) + flush_count + bypass;
     assign word     = head_sum > HIT_FULL ? HIT_FULL : head_sum[HIT_BITS-1:0];
 
     always_ff @(posedge clk) begin
-        ring <= {state == SCAN ? '0 : word, ring[WORDS-1:1]};
+        ring <= {taking ? '0 : word, ring[WORDS-1:1]};
     end
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             position   <= 7'd1;
             clear_left <= 7'(WORDS);
+            clearing   <= 1'b1;
             inner_full <= 1'b0;
         end else begin
             position <= position == 7'(WORDS) ? 7'd1 : position + 7'd1;
-            if (capture_rise)          clear_left <= 7'(WORDS);
-            else if (clear_left != '0) clear_left <= clear_left - 7'd1;
-            if (capture_rise)          inner_full <= 1'b0;
+            if (capture_rise) begin
+                clear_left <= 7'(WORDS);
+                clearing   <= 1'b1;
+            end else if (clearing) begin
+                clear_left <= clear_left - 7'd1;
+                clearing   <= clear_left != 7'd1;
+            end
+            if (capture_rise)             inner_full <= 1'b0;
             else if (head_sum > HIT_FULL) inner_full <= 1'b1;
         end
     end
 
     // SCAN
     // With S the sum of codes 1 to 126 and E_k = 126 (hits below transition k) - (k - 1) S,
-    // DNL_k = (126 h_k - S) / S and INL_k = E_k / S. The scan finds the worst codes in integers,
-    // and a result is only divided when it is read.
-    logic [SUM_BITS-1:0]          sum;               // hits of codes 1 to 126
-    logic [HIT_BITS-1:0]          hit_max, hit_min;
-    logic [6:0]                   hit_max_code, hit_min_code;
-    logic signed [ERROR_BITS-1:0] error, error_next, error_max, error_min;
-    logic [6:0]                   error_max_transition, error_min_transition;
-    logic [6:0]                   missing;
-    logic                         finished;
-    logic [3:0]                   reading;           // register being divided
+    // DNL_k = (126 h_k - S) / S and INL_k = E_k / S. The scan ranks the codes in integers, and
+    // a result is only divided when it is read.
+    //
+    // The ring moves on every clock, but a code takes four, so the scan takes seven words in one
+    // turn and works through them before the next seven come round. The four steps keep every
+    // adder of the scan to 18 bits or less at 60 MHz in the slow corner.
+    logic [GROUP-1:0][HIT_BITS-1:0] gathered;
+    logic [2:0]                     gather_left, group_left;
+    logic [1:0]                     phase;
+    logic [6:0]                     scan_code;
+    logic [HIT_BITS-1:0]            hits_now;          // count of scan_code
+    logic signed [INCREMENT_BITS-1:0] increment;       // 126 h - S of scan_code
+    logic                           carry;
+    logic [HIT_BITS-1:0]            hit_max, hit_min;
+    logic [6:0]                     hit_max_code, hit_min_code;
+    logic signed [ERROR_BITS-1:0]   error, error_max, error_min;
+    logic [6:0]                     error_max_transition, error_min_transition;
+    logic [6:0]                     missing;
+    logic                           finished;
+    logic [3:0]                     reading;           // register being read
+    logic [4:0]                     step;              // of the readout loop
+
+    assign hits_now = gathered[0];
+    assign taking   = state == GATHER && !clearing && (gather_left != '0 || position == scan_code);
 
     // PRODUCT
     // One 126 x multiplier serves the scan and the DNL and offset numerators.
     logic signed [ERROR_BITS-1:0] factor, product;
 
     always_comb begin
-        if (state != READOUT) factor = ERROR_BITS'(word);
+        if (state != READOUT) factor = ERROR_BITS'(hits_now);
         else case (reading)
             DNL_MAX: factor = ERROR_BITS'(hit_max);
             DNL_MIN: factor = ERROR_BITS'(hit_min);
@@ -231,22 +254,22 @@ module adc_bist (
         endcase
     end
 
-    assign product    = (factor <<< 7) - (factor <<< 1)
-                      - (state == READOUT && reading == OFFSET ? '0 : ERROR_BITS'(sum));
-    assign error_next = error + product;
+    assign product = (factor <<< 7) - (factor <<< 1)
+                   - (state == READOUT && reading == OFFSET ? '0 : ERROR_BITS'(sum));
 
     // DIVISION
     // A result is round(256 N / S). The 17 quotient bits of 512 |N| / S are the result and
-    // its rounding bit, and a negative result is formed as ~q + 1 - r.
-    logic [4:0]                   step;
+    // its rounding bit, and a negative result is formed as ~q + 1 - r. N is first held in the
+    // scan's E register, which is free by then.
+    //
+    // |DNL| and |INL| stay under 126 LSB and |N| of the offset under 63 x 1024, so a result can
+    // only reach the limit of its register when S < 512, and then |N| < 2^16.
     logic signed [ERROR_BITS-1:0] numerator;
     logic [ERROR_BITS-1:0]        magnitude;
-    logic                         too_large;
-    logic                         negative;
+    logic                         negative, too_large, clip;
     logic [QUOTIENT_BITS-1:0]     remainder, quotient, shifted;
     logic [QUOTIENT_BITS:0]       difference;
     logic [15:0]                  rounded, result;
-    logic                         clip;
 
     // the offset is 63 (h_127 - h_0) / S
     always_comb begin
@@ -258,8 +281,7 @@ module adc_bist (
         endcase
     end
 
-    assign magnitude  = numerator < 0 ? ERROR_BITS'(-numerator) : ERROR_BITS'(numerator);
-    assign too_large  = magnitude[ERROR_BITS-1:7] >= sum;
+    assign magnitude  = error < 0 ? ERROR_BITS'(-error) : ERROR_BITS'(error);
     assign shifted    = {remainder[QUOTIENT_BITS-2:0], quotient[QUOTIENT_BITS-1]};
     assign difference = {1'b0, shifted} - (QUOTIENT_BITS + 1)'(sum);
     assign rounded    = (quotient[16:1] ^ {16{negative}}) + 16'(quotient[0] ^ negative);
@@ -272,62 +294,85 @@ module adc_bist (
         if (!rst_n) begin
             state    <= IDLE;
             finished <= 1'b0;
-            sum      <= '0;
         end else if (capture_rise) begin
             state    <= COUNT;
             finished <= 1'b0;
-            sum      <= '0;
         end else begin
             case (state)
-                COUNT: if (capture_fall) state <= WAIT;
-
-                WAIT: if (position == 7'd1 && clear_left == '0) begin
-                    state <= SUM;
-                    sum   <= SUM_BITS'(word);
+                COUNT: if (capture_fall) begin
+                    state                <= GATHER;
+                    scan_code            <= 7'd1;
+                    gather_left          <= '0;
+                    hit_max              <= '0;
+                    hit_min              <= HIT_FULL;
+                    hit_max_code         <= 7'd1;
+                    hit_min_code         <= 7'd1;
+                    error                <= '0;
+                    error_max            <= '0;
+                    error_min            <= '0;
+                    error_max_transition <= 7'd1;
+                    error_min_transition <= 7'd1;
+                    missing              <= '0;
                 end
 
-                SUM: begin
-                    sum <= sum + SUM_BITS'(word);
-                    if (position == 7'(WORDS)) begin
-                        state                <= SCAN;
-                        hit_max              <= '0;
-                        hit_min              <= HIT_FULL;
-                        hit_max_code         <= 7'd1;
-                        hit_min_code         <= 7'd1;
-                        error                <= '0;
-                        error_max            <= '0;
-                        error_min            <= '0;
-                        error_max_transition <= 7'd1;
-                        error_min_transition <= 7'd1;
-                        missing              <= '0;
+                // the first word waits for the clearing turn, and takes in what is still cached
+                GATHER: if (taking) begin
+                    gathered <= {word, gathered[GROUP-1:1]};
+                    if (gather_left == '0) begin
+                        gather_left <= 3'(GROUP - 1);
+                    end else begin
+                        gather_left <= gather_left - 3'd1;
+                        if (gather_left == 3'd1) begin
+                            state      <= PROCESS;
+                            group_left <= 3'(GROUP);
+                            phase      <= 2'd0;
+                        end
                     end
                 end
 
                 // the first code of a tie is kept
-                SCAN: begin
-                    if (word > hit_max) begin
-                        hit_max      <= word;
-                        hit_max_code <= position;
-                    end
-                    if (word < hit_min) begin
-                        hit_min      <= word;
-                        hit_min_code <= position;
-                    end
-                    if (error_next > error_max) begin
-                        error_max            <= error_next;
-                        error_max_transition <= position + 7'd1;
-                    end
-                    if (error_next < error_min) begin
-                        error_min            <= error_next;
-                        error_min_transition <= position + 7'd1;
-                    end
-                    error <= error_next;
-                    if (word == '0) missing <= missing + 7'd1;
-                    if (position == 7'(WORDS)) begin
-                        state    <= READOUT;
-                        finished <= 1'b1;
-                    end
+                PROCESS: begin
+                    phase <= phase + 2'd1;
+                    case (phase)
+                        2'd0: begin
+                            increment <= INCREMENT_BITS'(product);
+                            if (hits_now > hit_max) begin
+                                hit_max      <= hits_now;
+                                hit_max_code <= scan_code;
+                            end
+                            if (hits_now < hit_min) begin
+                                hit_min      <= hits_now;
+                                hit_min_code <= scan_code;
+                            end
+                            if (hits_now == '0) missing <= missing + 7'd1;
+                        end
+                        2'd1: {carry, error[LOW_BITS-1:0]} <= error[LOW_BITS-1:0] + increment[LOW_BITS-1:0];
+                        2'd2: error[ERROR_BITS-1:LOW_BITS] <= error[ERROR_BITS-1:LOW_BITS] + carry
+                                  + (ERROR_BITS - LOW_BITS)'(increment >>> LOW_BITS);
+                        default: begin
+                            if (error > error_max) begin
+                                error_max            <= error;
+                                error_max_transition <= scan_code + 7'd1;
+                            end
+                            if (error < error_min) begin
+                                error_min            <= error;
+                                error_min_transition <= scan_code + 7'd1;
+                            end
+                            gathered   <= {gathered[0], gathered[GROUP-1:1]};
+                            scan_code  <= scan_code + 7'd1;
+                            group_left <= group_left - 3'd1;
+                            if (scan_code == 7'(WORDS)) begin
+                                state    <= READOUT;
+                                finished <= 1'b1;
+                            end else if (group_left == 3'd1) begin
+                                state <= GATHER;
+                            end
+                        end
+                    endcase
                 end
+
+                // the readout's numerator, see below
+                READOUT: if (step == 5'd1) error <= numerator;
 
                 default: ;
             endcase
@@ -335,19 +380,24 @@ module adc_bist (
     end
 
     // READOUT
-    // The addressed register is read, or divided, over and over in a loop of 20 cycles.
+    // The addressed register is read, or divided, over and over in a loop of 21 cycles. The
+    // address is taken without a synchronizer: a change at the sampling edge spoils one loop
+    // at most, and its data is not used before two loops have passed.
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             step    <= '0;
             reading <= STATUS;
         end else if (step == 5'd0) begin
-            reading <= address_sync;
+            reading <= address;
             step    <= 5'd1;
         end else if (step == 5'd1) begin
-            negative  <= numerator < 0;
+            step <= 5'd2;
+        end else if (step == 5'd2) begin
+            negative  <= error < 0;
+            too_large <= sum[SUM_BITS-1:9] == '0 && magnitude[15:7] >= sum[8:0];
             remainder <= QUOTIENT_BITS'(magnitude >> 8);
             quotient  <= {magnitude[7:0], 9'b0};
-            step      <= 5'd2;
+            step      <= 5'd3;
         end else if (step <= 5'(LAST_STEP)) begin
             if (!difference[QUOTIENT_BITS]) begin
                 remainder <= difference[QUOTIENT_BITS-1:0];
@@ -362,13 +412,15 @@ module adc_bist (
         end
     end
 
+    assign done = finished;
+
     // RESULT REGISTERS
     logic [15:0] status, value;
     logic        shown;
 
     assign status = {9'b0, overflow, finished && sum == '0, !low_seen || !high_seen,
-                     inner_full || end_full, state == WAIT || state == SUM || state == SCAN,
-                     state == COUNT, finished};
+                     inner_full || end_full, state == GATHER || state == PROCESS, state == COUNT,
+                     finished};
 
     always_comb begin
         case (reading)
@@ -380,7 +432,9 @@ module adc_bist (
             MISSING:            value = 16'(missing);
             TOTAL:              value = total;
             INNER:              value = sum;
-            default:            value = result;
+            DNL_MAX, DNL_MIN, INL_MAX, INL_MIN, OFFSET:
+                                value = result;
+            default:            value = '0;
         endcase
     end
 
@@ -389,13 +443,8 @@ module adc_bist (
     assign shown = finished || reading == STATUS || reading == TOTAL || reading == INNER;
 
     always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            data <= '0;
-            done <= 1'b0;
-        end else begin
-            done <= finished && !capture_rise;
-            if (step == 5'(LAST_STEP) + 5'd1) data <= shown ? value : '0;
-        end
+        if (!rst_n)                                data <= '0;
+        else if (step == 5'(LAST_STEP) + 5'd1) data <= shown ? value : '0;
     end
 
 endmodule
