@@ -180,6 +180,11 @@ Limits
 - A code with more than 255 hits (DNL above +2.98 LSB at 64 hits a code) is held at 255, and
   bit 3 of the status is set.
 - The offset count saturates at 1023 hits, which is 16 LSB at 64 hits a code.
+- Every flip-flop of the self-test is clocked by CLK in normal operation too. OpenSTA's estimate
+  for the synthesised ``adc_digital`` at 40 MHz, from the tt Liberty with no data activity and
+  before the clock tree, is 2.4 mW, nearly all of it the clock pins of the self-test's 1,409
+  flip-flops. Its clock should be gated outside the test (for example with the flow's
+  ``OPENROAD_CLKGATE`` cell), which the RTL does not do yet.
 
 Verification
 ------------
