@@ -53,19 +53,22 @@ module adc_model (
         seed = 1;
     end
 
-    // Lines of "name index value"; an unknown name or a short line stops the run.
+    // Lines of "name index value", and comment lines from '#'; an unknown name or a short line stops the run.
     task automatic load_parameters(input string path);
-        int file, fields, index, lines;
+        int file, fields, index, lines, loaded;
         logic [8*20:1] name;          // Icarus reads %s into a vector, not into a string
+        string text;
         real value;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "adc_model: cannot open %s", path);
         lines = 0;
-        while (!$feof(file)) begin
-            fields = $fscanf(file, "%s %d %f\n", name, index, value);
-            if (fields == -1) break;
-            if (fields != 3) $fatal(1, "adc_model: %s line %0d is not 'name index value'", path, lines + 1);
+        loaded = 0;
+        while ($fgets(text, file)) begin
             lines++;
+            if (text.len() == 0 || text[0] == "#" || text == "\n") continue;
+            fields = $sscanf(text, "%s %d %f", name, index, value);
+            if (fields != 3) $fatal(1, "adc_model: %s line %0d is not 'name index value'", path, lines);
+            loaded++;
             case (name)
                 "tap":              tap[index] = value;
                 "flash_tap":        flash_tap[index] = value;
@@ -78,11 +81,11 @@ module adc_model (
                 "ra_noise":         ra_noise = value;
                 "comparator_noise": comparator_noise = value;
                 "seed":             seed = int'(value);
-                default: $fatal(1, "adc_model: unknown parameter %s in %s", name, path);
+                default: $fatal(1, "adc_model: unknown parameter %0s in %s", name, path);
             endcase
         end
         $fclose(file);
-        if (lines == 0) $fatal(1, "adc_model: %s holds no parameter", path);
+        if (loaded == 0) $fatal(1, "adc_model: %s holds no parameter", path);
     endtask
 
     // LOGIC
