@@ -87,3 +87,12 @@ def test_missing_parameter_file_fails(tmp_path):
     binary = model_bench.compile_model(tmp_path)
     with pytest.raises(model_bench.ModelError):
         model_bench.convert(binary, tmp_path / "absent.params", [0.0, 0.1], tmp_path / "codes.txt")
+
+
+def test_model_codes_holds_to_the_missing_code_it_was_told(tmp_path):
+    import model_codes
+    ideal = tmp_path / "ideal.params"
+    model_bench.write_parameters(ideal, model_bench.draw(parameters(), 1))
+    assert model_codes.main(["--out", str(tmp_path / "codes"), str(ideal)]) == 0
+    assert model_codes.main(["--out", str(tmp_path / "codes"), "--missing", str(ideal)]) == 1
+    assert model_codes.main(["--out", str(tmp_path / "codes"), str(tmp_path / "absent.params")]) == 1
