@@ -188,6 +188,9 @@ echo "phase_margin_deg = $&phase_margin"
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "loop_tau_ns = $&loop_tau_ns"
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.dat tdb tph
 
 alter vinjp acmag=0
 alter vinjn acmag=0

@@ -137,6 +137,9 @@ save resp resn amps ph1e t2 t30 t14 t18 vinp vinn busp busn
 tran 0.1n $&tstop
 let res = v(resp) - v(resn)
 let vin = v(vinp) - v(vinn)
+set wr_singlescale
+set wr_vecnames
+wrdata settling.dat res v(amps) v(ph1e)
 
 * residue select, 40 ns later, and the end of AMP for each of the four conversions
 meas tran tselp when v(amps)=0.9 rise=4
