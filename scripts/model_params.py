@@ -642,7 +642,8 @@ def sampling_noise_deck(header, netlist, boost):
 
     The differential charge of the two inner nodes, divided by Cs (= Cr), is the input-referred sample.
     The bootstrap capacitor floats in an operating point, so each one is given the gate drive that
-    the transient shows in TRACK (boost) through 1 Gohm."""
+    the transient shows in TRACK (boost) from a source that follows the input through 100 kohm.
+    That path carries no noise and, following the input, no signal."""
     inner_p, outer_p = inner_net(netlist, NOISE_RANGE, "net1"), inner_net(netlist, NOISE_RANGE, "net2")
     inner_n, outer_n = inner_net(netlist, NOISE_RANGE, "net3"), inner_net(netlist, NOISE_RANGE, "net4")
     lines = [
@@ -658,8 +659,8 @@ def sampling_noise_deck(header, netlist, boost):
         "xbootn vinn busn vdd 0 vdd 0 bootstrap",
         f"bboostp boostp 0 v=v(vinp)+{boost:.6f}",
         f"bboostn boostn 0 v=v(vinn)+{boost:.6f}",
-        "rboostp boostp xbootp.top 1g noisy=0",
-        "rboostn boostn xbootn.top 1g noisy=0",
+        "rboostp boostp xbootp.top 100k noisy=0",
+        "rboostn boostn xbootn.top 100k noisy=0",
         "",
         "* TRACK: INNER NODES ON VCMI, CR ON THE TAPS, RA IN RESET",
         *residue_static("vdd 0 vdd 0 0 vdd 0 vdd"),
@@ -737,7 +738,7 @@ class Job:
     names: list
     seconds: float                  # estimate at tt, for the order of the queue
     header: str = None              # own copy of the header, else the signoff header
-    after: str = None               # job whose state file this one includes
+    after: str = None               # job that must have finished first
     capture: bool = False           # ends by writing its node voltages to state.ic
 
 
@@ -759,8 +760,15 @@ def run_jobs(folder, jobs, workers):
                 (work / "header.spice").write_text(job.header)
             (work / "run.sp").write_text(job.deck(done) if callable(job.deck) else job.deck)
             log = open(work / "run.log", "w")
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+            try:
+                process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+            except OSError as problem:
+                log.close()
+                failed.append(f"{job.name}: {problem}")
+                break
             running[job.name] = (job, process, log, time.monotonic())
+        if failed:
+            break
         if not running:
             failed.append(f"{', '.join(pending)} never became ready")
             break
@@ -920,6 +928,7 @@ def measure(folder, mismatch=True, workers=4):
         "comparator_noise_v": comparator_total / comparator_gain,
         "comparator_preamp_gain": comparator_gain,
         "noise_band_hz": list(NOISE_BAND_HZ),
+        "noise_method": ".noise of each network held in one phase, an estimate: ngspice has no periodic noise analysis",
         "sampling_switch_boost_v": boost,
         "poly_noise_ratio": ratio,
     })

@@ -212,7 +212,8 @@ def fake_ngspice(folder, script):
 def test_run_jobs_reads_each_run(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, 'echo "x = $(head -1 run.sp)"\n')
     monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
-    jobs = [model_params.Job("a", "1.5\n", ["x"], 1), model_params.Job("b", "2.5\n", ["x"], 1, after="a")]
+    jobs = [model_params.Job("a", "1.5\n", ["x"], 1),
+            model_params.Job("b", lambda done: f"{done['a'][0]['x'] + 1}\n", ["x"], 1, after="a")]
     done = model_params.run_jobs(tmp_path / "runs", jobs, 2)
     assert done["a"][0]["x"] == 1.5 and done["b"][0]["x"] == 2.5
 
@@ -229,3 +230,9 @@ def test_measure_fails_outside_signoff(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(model_params.MeasureError, match="SIGNOFF_HEADER"):
         model_params.measure(tmp_path)
+
+
+def test_run_jobs_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(model_params.MeasureError, match="ngspice"):
+        model_params.run_jobs(tmp_path / "runs", [model_params.Job("a", "1\n", ["x"], 1)], 1)
