@@ -84,7 +84,10 @@ def draw(params, seed, terms=TERMS):
     residue = params["residue"]
     if "gain" in terms:
         values["gain"] = np.array([r["gain"] for r in residue]) * (1 + params["residue_gain_sigma"] * rng.standard_normal(8))
-        values["offset"] = np.array([r["offset_v"] for r in residue]) + params["residue_offset_sigma_v"] * rng.standard_normal(8)
+        # The RA's own offset is common to every range, the subtractors' parts are not.
+        common = params["residue_offset_common_sigma_v"] * rng.standard_normal()
+        values["offset"] = (np.array([r["offset_v"] for r in residue]) + common
+                            + params["residue_offset_range_sigma_v"] * rng.standard_normal(8))
     else:
         values["gain"], values["offset"] = np.full(8, 4.0), np.zeros(8)
 
@@ -99,7 +102,8 @@ def draw(params, seed, terms=TERMS):
 
 def nominal(params, seed=1):
     """The converter at the corner with no mismatch: every sigma taken as zero."""
-    sigmas = ("segment_sigma", "flash_segment_sigma", "residue_gain_sigma", "residue_offset_sigma_v", "comparator_offset_sigma_v")
+    sigmas = ("segment_sigma", "flash_segment_sigma", "residue_gain_sigma", "residue_offset_common_sigma_v",
+              "residue_offset_range_sigma_v", "comparator_offset_sigma_v")
     return draw({**params, **{name: 0.0 for name in sigmas}}, seed)
 
 

@@ -14,7 +14,7 @@ def parameters(**changes):
     params = {
         "taps_v": IDEAL_TAPS, "flash_taps_v": IDEAL_TAPS, "segment_sigma": 0.0, "flash_segment_sigma": 0.0,
         "residue": [{"gain": 4.0, "offset_v": 0.0, "settling_error": 0.0} for _ in range(8)],
-        "residue_gain_sigma": 0.0, "residue_offset_sigma_v": 0.0,
+        "residue_gain_sigma": 0.0, "residue_offset_common_sigma_v": 0.0, "residue_offset_range_sigma_v": 0.0,
         "comparator_offset_v": 0.0, "comparator_offset_sigma_v": 0.0,
         "sampled_noise_v": 0.0, "ra_noise_v": 0.0, "comparator_noise_v": 0.0,
     }
@@ -35,6 +35,13 @@ def test_sigma_sets_the_spread_of_the_offsets():
     offsets = np.concatenate([model_bench.draw(parameters(comparator_offset_sigma_v=2e-3), seed)["fine_offset"]
                               for seed in range(40)])
     assert np.std(offsets) == pytest.approx(2e-3, rel=0.1)
+
+
+def test_common_offset_moves_every_range_alike():
+    values = model_bench.draw(parameters(residue_offset_common_sigma_v=0.02), 5)
+    assert np.ptp(values["offset"]) == pytest.approx(0.0, abs=1e-12) and abs(values["offset"][0]) > 1e-4
+    values = model_bench.draw(parameters(residue_offset_range_sigma_v=0.02), 5)
+    assert np.ptp(values["offset"]) > 1e-3
 
 
 def test_term_left_out_is_ideal():
