@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 COMPARE_REV ?= 8ceab37
 COMPARED := subtractor select ota cmfb feedback comparator
 
-.PHONY: all setup netlists logic layout test ramp mismatch bootstrap crossed signoff compare-schematics clean
+.PHONY: all setup netlists logic flow layout test ramp mismatch bootstrap crossed signoff compare-schematics clean
 
 all: netlists logic layout
 
@@ -34,6 +34,10 @@ build/logic/adc_logic.vvp: rtl/adc_logic.sv
 build/logic/logic_tb.vvp: rtl/adc_logic.sv benches/logic_tb.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# the logic's OpenROAD flow and its sign-off timing, as the flow bench runs them
+flow:
+	SIGNOFF_DIR= bash flow/run.sh
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
