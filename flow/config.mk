@@ -3,8 +3,8 @@ PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # DESIGN
-export DESIGN_NAME = adc_logic
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/adc_logic.sv
+export DESIGN_NAME = adc_digital
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,adc_digital.sv adc_logic.sv adc_bist.sv)
 export PLATFORM = sky130hd
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export ADC_SDC_FILE = $(SDC_FILE)
@@ -21,7 +21,7 @@ export ABC_CLOCK_PERIOD_IN_PS = 12500
 
 # CORNERS
 # The supply runs from 1.62 to 1.98 V and the die from -20 to 85 C. The slow view is the kit's
-# 1.60 V one at -40 C, whose worst setup path is 1.3 ns slower than at 100 C. The fast view is
+# 1.60 V one at -40 C, whose worst setup path is 1.2 ns slower than at 100 C. The fast view is
 # 1.95 V at -40 C, the kit's highest supply and less hold slack than at 100 C. The hold margin
 # covers the last 30 mV up to 1.98 V.
 export CORNERS = slow fast
@@ -31,8 +31,13 @@ export HOLD_SLACK_MARGIN = 0.1
 export POWER_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # FLOORPLAN AND PLACEMENT
+# The margin keeps the pins on met3 clear of the via stacks under the outermost met4 straps.
+# At a placement density of 0.55 the detailed router took 40 % longer to clear its violations.
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.55
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.45
+# The stock port buffer is a delay cell, 0.7 ns at the slow corner
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 # CLOCK TREE
 # Port budgets count from the clock at the registers, so timing is repaired after the tree

@@ -20,19 +20,10 @@ set_timing_derate -late 1.05
 # PORT GROUPS
 set coarse_inputs [get_ports {thc[*]}]
 set fine_inputs [get_ports {thf[*]}]
-set tester_inputs {}
-foreach port [all_inputs -no_clocks] {
-    if {![string match {th[cf]\[*} [get_name $port]]} {
-        lappend tester_inputs $port
-    }
-}
+set asynchronous_inputs [get_ports {capture address[*]}]
+set reset_input [get_ports rst_n]
 set phase_outputs [get_ports {track strc amp strf sel[*]}]
-set data_outputs {}
-foreach port [all_outputs] {
-    if {[get_name $port] ni {track strc amp strf} && ![string match {sel\[*} [get_name $port]]} {
-        lappend data_outputs $port
-    }
-}
+set data_outputs [get_ports {d[*] dvalid data[*] done}]
 
 # DRIVERS AND LOADS
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
@@ -50,15 +41,21 @@ set decision 3.0          ;# comparator at 1 mV, slow corner
 # its strobe (STRC on a rising edge, STRF on a falling one) and settles once
 # the strobe has passed its phase driver and the comparator has decided. It
 # returns to zero when the strobe falls, at least 0.5 ns after that edge.
-# The tester changes its inputs between 0.5 and 5 ns after a rising edge.
+# The tester changes RST_N between 0.5 and 5 ns after a rising edge.
 set outside [at_mean_arrival clk]
 set thermometer [expr {$phase_settle + $phase_driver + $decision}]
 set_input_delay {*}$outside -max $thermometer $coarse_inputs
 set_input_delay {*}$outside -min 0.5 $coarse_inputs
 set_input_delay {*}$outside -clock_fall -max $thermometer $fine_inputs
 set_input_delay {*}$outside -clock_fall -min 0.5 $fine_inputs
-set_input_delay {*}$outside -max 5.0 $tester_inputs
-set_input_delay {*}$outside -min 0.5 $tester_inputs
+set_input_delay {*}$outside -max 5.0 $reset_input
+set_input_delay {*}$outside -min 0.5 $reset_input
+
+# The self-test's controls cross into the clock through two-register
+# synchronisers, so they get a bound to the first register and no hold check.
+set_input_delay 0.0 -clock clk $asynchronous_inputs
+set_max_delay 5.0 -ignore_clock_latency -from $asynchronous_inputs
+set_false_path -hold -from $asynchronous_inputs
 
 # OUTPUTS
 # A phase must settle within phase_settle of the edge that launched it,
@@ -68,7 +65,7 @@ set_output_delay {*}$outside -min 0.0 $phase_outputs
 set_output_delay {*}$outside -clock_fall -max [expr {$period / 2 - $phase_settle}] -add_delay $phase_outputs
 set_output_delay {*}$outside -clock_fall -min 0.0 -add_delay $phase_outputs
 
-# The code and the tester's read data are taken at a rising edge, with 8 ns
+# The code and the self-test's results are taken at a rising edge, with 8 ns
 # left for the wires and the receiving register.
 set_output_delay {*}$outside -max 8.0 $data_outputs
 set_output_delay {*}$outside -min 0.0 $data_outputs

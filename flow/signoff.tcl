@@ -22,16 +22,21 @@ puts "rc_rules [file tail $::env(FLOW_RC_RULES)]"
 if {$::env(FLOW_CORNER) eq "typical"} {
     # POWER
     # Every comparator output returns to its reset level once a conversion and
-    # is high in half of them, one transition in four clock cycles. The reset
-    # and the tester's inputs hold still.
+    # is high in half of them, one transition in four clock cycles. Reset is
+    # released, the self-test is idle, and the tester's inputs hold still.
     set_power_activity -input -activity 0.0
     set_power_activity -input_ports [get_ports {thc[*] thf[*]}] -activity 0.25
+    set_power_activity -input_ports [get_ports rst_n] -activity 0.0 -duty 1.0
+    set_power_activity -input_ports [get_ports capture] -activity 0.0 -duty 0.0
     report_power -digits 6
 } else {
     # TIMING
     puts "check_setup begin"
     check_setup -verbose
     puts "check_setup end"
+    puts "electrical begin"
+    report_check_types -max_slew -max_capacitance -max_fanout -violators
+    puts "electrical end"
     report_worst_slack -max -digits 4
     report_worst_slack -min -digits 4
     report_checks -path_delay max -digits 4 -fields {slew cap fanout}

@@ -87,12 +87,13 @@ def timing(path, corner):
     text = read(path)
     header(text, path, corner)
 
-    match = re.search(r"^check_setup begin\n(.*?)^check_setup end$", text, re.M | re.S)
-    if not match:
-        raise ReportError(f"{path}: no check_setup section")
-    if match.group(1).strip():
-        first = match.group(1).strip().splitlines()[0]
-        raise ReportError(f"{path}: check_setup is not clean: {first}")
+    for section in ("check_setup", "electrical"):
+        match = re.search(rf"^{section} begin\n(.*?)^{section} end$", text, re.M | re.S)
+        if not match:
+            raise ReportError(f"{path}: no {section} section")
+        if match.group(1).strip():
+            first = match.group(1).strip().splitlines()[0]
+            raise ReportError(f"{path}: {section} is not clean: {first}")
 
     slack = {}
     for side in ("max", "min"):

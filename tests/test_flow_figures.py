@@ -30,7 +30,8 @@ def clean_drc(tmp_path):
 
 def slack_report(tmp_path, lines, corner="slow"):
     path = tmp_path / f"signoff_{corner}.rpt"
-    path.write_text(f"corner {corner}\ncheck_setup begin\ncheck_setup end\n" + "".join(line + "\n" for line in lines))
+    path.write_text(f"corner {corner}\ncheck_setup begin\ncheck_setup end\nelectrical begin\nelectrical end\n"
+                    + "".join(line + "\n" for line in lines))
     return path
 
 
@@ -144,8 +145,24 @@ def test_report_of_the_other_corner_fails(clean_drc, capsys):
 def test_unconstrained_paths_fail(tmp_path):
     report = tmp_path / "signoff_slow.rpt"
     report.write_text("corner slow\ncheck_setup begin\nWarning: There are 2 unconstrained endpoints.\n"
-                      "check_setup end\nworst slack max 1.0\nworst slack min 0.2\n")
+                      "check_setup end\nelectrical begin\nelectrical end\nworst slack max 1.0\nworst slack min 0.2\n")
     with pytest.raises(flow_figures.ReportError, match="check_setup is not clean"):
+        flow_figures.timing(report, "slow")
+
+
+def test_slew_violation_fails(tmp_path):
+    report = tmp_path / "signoff_slow.rpt"
+    report.write_text("corner slow\ncheck_setup begin\ncheck_setup end\nelectrical begin\nmax slew\n\n"
+                      "Pin    Limit    Slew   Slack\n_452_/Y    1.47    1.62   -0.15 (VIOLATED)\n"
+                      "electrical end\nworst slack max 1.0\nworst slack min 0.2\n")
+    with pytest.raises(flow_figures.ReportError, match="electrical is not clean: max slew"):
+        flow_figures.timing(report, "slow")
+
+
+def test_report_without_electrical_checks_fails(tmp_path):
+    report = tmp_path / "signoff_slow.rpt"
+    report.write_text("corner slow\ncheck_setup begin\ncheck_setup end\nworst slack max 1.0\nworst slack min 0.2\n")
+    with pytest.raises(flow_figures.ReportError, match="no electrical section"):
         flow_figures.timing(report, "slow")
 
 
