@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 COMPARE_REV ?= 8ceab37
 COMPARED := subtractor select ota cmfb feedback comparator
 
-.PHONY: all setup netlists logic flow layout test ramp mismatch bootstrap crossed signoff compare-schematics clean
+.PHONY: all setup netlists logic flow layout test ramp model budget mismatch bootstrap crossed bist signoff compare-schematics clean
 
 all: netlists logic layout
 
@@ -48,6 +48,21 @@ test: setup all
 ramp: setup all
 	signoff sim signoff/adc.toml ramp --corner tt
 
+# MODEL
+# The block simulations need signoff's cells, so the model runs as its bench at tt. Its code files
+# (the first draw's slow ramp and sine) are copied to build/model.
+MODEL_RUN := build/model/spec/model/tt
+
+model: setup all
+	signoff sim signoff/adc.toml model --corner tt --out build/model
+	cp $(MODEL_RUN)/draw1000_ramp_codes.txt build/model/ramp_codes.txt
+	cp $(MODEL_RUN)/draw1000_sine_codes.txt build/model/sine_codes.txt
+
+# each error term of the budget alone, on the parameters of the last make model
+budget: setup
+	@test -s $(MODEL_RUN)/params.json || { echo "run make model first"; exit 1; }
+	SIGNOFF_DIR=build/budget python3 scripts/model_bench.py --params $(MODEL_RUN)/params.json --budget --draws 30
+
 # three fixed mismatch seeds of the typical ramp side by side, outside CI
 mismatch: setup all
 	signoff sim benches/mismatch.toml ramp --corner tt -j 3 --out build/mismatch > build/mismatch.log 2>&1; \
@@ -90,6 +105,25 @@ build/crossed/%.log:
 	stem=$*; bench=$${stem%%_*}; corner=$${stem#*_}; \
 	signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossed/$* > $@.part 2>&1; \
 	mv $@.part $@
+
+# SELF-TEST
+# Quantized ramps (and the code files in BIST_CODES) through the self-test's testbench against
+# linearity.py, then a synthesis of adc_digital that fails on a latch and prints its cell count.
+BIST_CODES ?=
+BIST_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+BIST_RTL := rtl/adc_logic.sv rtl/adc_bist.sv rtl/adc_digital.sv
+
+bist: setup
+	@mkdir -p build/bist
+	python3 scripts/bist_check.py --examples build/bist/codes $(BIST_CODES) > build/bist/check.log 2>&1; \
+	    status=$$?; cat build/bist/check.log; \
+	    if grep -q '^bist_disagreements = [1-9]' build/bist/check.log; then status=1; fi; \
+	    exit $$status
+	yosys -q -l build/bist/synth.log -p "read_slang $(BIST_RTL) --top adc_digital; \
+	    synth -flatten -top adc_digital; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH*; \
+	    dfflibmap -liberty $(BIST_LIB); abc -D 16700 -liberty $(BIST_LIB); opt_clean -purge; \
+	    tee -q -o build/bist/cells.txt stat -liberty $(BIST_LIB)"
+	@grep -m1 -E '[0-9]+ +[0-9.E+]+ +cells' build/bist/cells.txt
 
 signoff: all
 	signoff run signoff/adc.toml
