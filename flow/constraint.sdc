@@ -51,8 +51,9 @@ set_input_delay {*}$outside -clock_fall -min 0.5 $fine_inputs
 set_input_delay {*}$outside -max 5.0 $reset_input
 set_input_delay {*}$outside -min 0.5 $reset_input
 
-# The self-test's controls cross into the clock through two-register
-# synchronisers, so they get a bound to the first register and no hold check.
+# The self-test's controls are asynchronous. CAPTURE passes a synchroniser,
+# and the readout loop tolerates an address that changes at its sampling
+# edge, so both get a bound to their first register and no hold check.
 set_input_delay 0.0 -clock clk $asynchronous_inputs
 set_max_delay 5.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
