@@ -38,16 +38,16 @@ C {devices/opin.sym} 0 900 0 0 {name=p31 lab=T29}
 C {devices/opin.sym} 0 930 0 0 {name=p32 lab=T30}
 C {devices/opin.sym} 0 960 0 0 {name=p33 lab=T31}
 C {devices/iopin.sym} 0 990 0 0 {name=p34 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R1 W=4 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R1 W=4 L=3.675 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l1 lab=T1}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l2 lab=VREFN}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l3 lab=VSS}
-T {4 x 4 um, 425 ohm, settles the kicks} 340 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R2 W=4 L=4 model=res_high_po spiceprefix=X mult=1}
+T {4 x 3.675 um, 401 ohm, T2..T30 0.9 % wider} 340 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R2 W=4 L=3.675 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=l4 lab=T2}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l5 lab=T1}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 lab=VSS}
-T {4 x 4 um, 425 ohm, settles the kicks} 740 20 0 0 0.2 0.2 {}
+T {4 x 3.675 um, 401 ohm, T2..T30 0.9 % wider} 740 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R3 W=4 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l7 lab=T3}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l8 lab=T2}
@@ -188,14 +188,14 @@ C {devices/lab_pin.sym} 2300 610 0 0 {name=l88 lab=T30}
 C {devices/lab_pin.sym} 2300 670 0 0 {name=l89 lab=T29}
 C {devices/lab_pin.sym} 2280 640 0 0 {name=l90 lab=VSS}
 T {4 x 4 um, 425 ohm, settles the kicks} 2340 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 800 0 0 {name=R31 W=4 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 800 0 0 {name=R31 W=4 L=3.675 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 770 0 0 {name=l91 lab=T31}
 C {devices/lab_pin.sym} 300 830 0 0 {name=l92 lab=T30}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l93 lab=VSS}
-T {4 x 4 um, 425 ohm, settles the kicks} 340 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 800 0 0 {name=R32 W=4 L=4 model=res_high_po spiceprefix=X mult=1}
+T {4 x 3.675 um, 401 ohm, T2..T30 0.9 % wider} 340 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 800 0 0 {name=R32 W=4 L=3.675 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 770 0 0 {name=l94 lab=VREFP}
 C {devices/lab_pin.sym} 700 830 0 0 {name=l95 lab=T31}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l96 lab=VSS}
-T {4 x 4 um, 425 ohm, settles the kicks} 740 820 0 0 0.2 0.2 {}
+T {4 x 3.675 um, 401 ohm, T2..T30 0.9 % wider} 740 820 0 0 0.2 0.2 {}
 T {Segment k runs from tap k-1 to tap k. Every segment is the same 4 x 4 um bar so heads match. At 425 ohm a segment the mid-ladder taps recover from the TRACK kicks within 25 ns at ss_cold.} 0 -200 0 0 0.3 0.3 {}

@@ -23,8 +23,9 @@ SOURCES = ["rtl/adc_logic.sv", "model/adc_model.sv", "model/model_tb.sv"]
 LSB = 1.2 / 128
 SAMPLE_RATE = 10e6
 
-# error terms that a draw can carry, for the budget runs
-TERMS = ("ladder", "comparator", "gain", "settling", "noise")
+# error terms that a draw can carry, for the budget runs: the corner's nominal errors, then the
+# random parts of each source
+TERMS = ("systematic", "ladder", "comparator", "residue", "noise")
 
 
 class ModelError(Exception):
@@ -47,51 +48,55 @@ def sine_samples(count=4096, cycles=1229, amplitude=0.6 - LSB / 2):
 
 # PARAMETERS
 
-def ladder_with_mismatch(taps, sigma, rng):
-    """Taps of a resistor string whose segments carry relative errors of the given sigma.
+def ladder(taps, errors):
+    """Taps of a resistor string whose segments carry the given relative errors.
 
     The ends stay where the references hold them, and every segment keeps its nominal drop
     apart from its own error, so the taps move as the running sum of the errors.
     """
     taps = np.asarray(taps, dtype=float)
-    drops = np.diff(taps) * (1 + sigma * rng.standard_normal(len(taps) - 1))
+    drops = np.diff(taps) * (1 + np.asarray(errors))
     return taps[0] + (taps[-1] - taps[0]) * np.concatenate([[0.0], np.cumsum(drops)]) / drops.sum()
 
 
 def draw(params, seed, terms=TERMS):
-    """One converter: the nominal parameters with mismatch drawn for the terms listed.
+    """One converter: the corner's nominal errors and the random parts of the terms listed.
 
-    Systematic parts (taps, gains, offsets and settling at the corner) come with their term, and
-    so do the random parts drawn with this seed. A term left out is ideal.
+    Every draw takes its random numbers in the same order, so that a seed gives the same
+    mismatch whichever terms it carries. A term left out is ideal.
     """
     rng = np.random.default_rng(seed)
-    ideal_taps = 0.6 + 0.01875 * np.arange(33)
+    segments = rng.standard_normal(32)
+    flash_segments = rng.standard_normal(32)
+    coarse, fine = rng.standard_normal(7), rng.standard_normal(31)
+    gains, common, offsets = rng.standard_normal(8), rng.standard_normal(), rng.standard_normal(8)
+    residue = params["residue"]
+    systematic = "systematic" in terms
     values = {"seed": [seed]}
 
+    # ladders
+    taps = np.array(params["taps_v"]) if systematic else 0.6 + 0.01875 * np.arange(33)
+    flash_taps = np.array(params["flash_taps_v"]) if systematic else 0.6 + 0.01875 * np.arange(33)
     if "ladder" in terms:
-        values["tap"] = ladder_with_mismatch(params["taps_v"], params["segment_sigma"], rng)
-        values["flash_tap"] = ladder_with_mismatch(params["flash_taps_v"], params["flash_segment_sigma"], rng)
-    else:
-        values["tap"] = values["flash_tap"] = ideal_taps
+        taps = ladder(taps, params["segment_sigma"] * segments)
+        flash_taps = ladder(flash_taps, params["flash_segment_sigma"] * flash_segments)
+    values["tap"], values["flash_tap"] = taps, flash_taps
 
-    if "comparator" in terms:
-        offset, sigma = params["comparator_offset_v"], params["comparator_offset_sigma_v"]
-        values["coarse_offset"] = offset + sigma * rng.standard_normal(7)
-        values["fine_offset"] = offset + sigma * rng.standard_normal(31)
-    else:
-        values["coarse_offset"], values["fine_offset"] = np.zeros(7), np.zeros(31)
+    # comparators
+    offset = params["comparator_offset_v"] if systematic else 0.0
+    sigma = params["comparator_offset_sigma_v"] if "comparator" in terms else 0.0
+    values["coarse_offset"] = offset + sigma * coarse
+    values["fine_offset"] = offset + sigma * fine
 
-    residue = params["residue"]
-    if "gain" in terms:
-        values["gain"] = np.array([r["gain"] for r in residue]) * (1 + params["residue_gain_sigma"] * rng.standard_normal(8))
-        # The RA's own offset is common to every range, the subtractors' parts are not.
-        common = params["residue_offset_common_sigma_v"] * rng.standard_normal()
-        values["offset"] = (np.array([r["offset_v"] for r in residue]) + common
-                            + params["residue_offset_range_sigma_v"] * rng.standard_normal(8))
-    else:
-        values["gain"], values["offset"] = np.full(8, 4.0), np.zeros(8)
-
-    values["settling"] = np.array([r["settling_error"] for r in residue]) if "settling" in terms else np.zeros(8)
+    # residue: the RA's own offset is common to every range, the subtractors' parts are not
+    gain = np.array([r["gain"] for r in residue]) if systematic else np.full(8, 4.0)
+    residue_offset = np.array([r["offset_v"] for r in residue]) if systematic else np.zeros(8)
+    if "residue" in terms:
+        gain = gain * (1 + params["residue_gain_sigma"] * gains)
+        residue_offset = (residue_offset + params["residue_offset_common_sigma_v"] * common
+                          + params["residue_offset_range_sigma_v"] * offsets)
+    values["gain"], values["offset"] = gain, residue_offset
+    values["settling"] = np.array([r["settling_error"] for r in residue]) if systematic else np.zeros(8)
 
     noise = "noise" in terms
     values["sampled_noise"] = [params["sampled_noise_v"] if noise else 0.0]

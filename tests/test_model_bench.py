@@ -24,11 +24,11 @@ def parameters(**changes):
 
 def test_ladder_keeps_its_ends_and_moves_by_the_running_sum():
     rng = np.random.default_rng(1)
-    taps = model_bench.ladder_with_mismatch(IDEAL_TAPS, 0.01, rng)
+    taps = model_bench.ladder(IDEAL_TAPS, 0.01 * rng.standard_normal(32))
     assert taps[0] == pytest.approx(0.6) and taps[-1] == pytest.approx(1.2)
     assert np.all(np.diff(taps) > 0)
     assert np.std(np.diff(taps)) / 0.01875 == pytest.approx(0.01, rel=0.35)
-    assert np.allclose(model_bench.ladder_with_mismatch(IDEAL_TAPS, 0.0, rng), IDEAL_TAPS)
+    assert np.allclose(model_bench.ladder(IDEAL_TAPS, np.zeros(32)), IDEAL_TAPS)
 
 
 def test_sigma_sets_the_spread_of_the_offsets():
@@ -45,9 +45,18 @@ def test_common_offset_moves_every_range_alike():
 
 
 def test_term_left_out_is_ideal():
-    values = model_bench.draw(parameters(comparator_offset_v=5e-3, residue_gain_sigma=0.01), 3, terms=("comparator",))
+    values = model_bench.draw(parameters(comparator_offset_v=5e-3, residue_gain_sigma=0.01), 3, terms=("systematic",))
     assert np.allclose(values["gain"], 4.0) and np.allclose(values["offset"], 0.0)
     assert np.allclose(values["fine_offset"], 5e-3)
+    values = model_bench.draw(parameters(comparator_offset_v=5e-3), 3, terms=("residue",))
+    assert np.allclose(values["fine_offset"], 0.0)
+
+
+def test_a_seed_gives_the_same_mismatch_whatever_the_terms():
+    params = parameters(comparator_offset_sigma_v=2e-3, segment_sigma=0.01)
+    alone = model_bench.draw(params, 7, terms=("comparator",))
+    together = model_bench.draw(params, 7)
+    assert np.allclose(alone["fine_offset"], together["fine_offset"])
 
 
 def test_worst_picks_either_order():
