@@ -94,16 +94,19 @@ def rms_deviation(values, nominal):
     return math.sqrt(float(np.mean(deviation ** 2)))
 
 
-def segment_sigma(tap_sets):
+def segment_sigma(tap_sets, nominal_taps):
     """Relative sigma of one ladder segment from the tap voltages (T0..T32) of several mismatch runs.
 
     The segments of a ladder carry one current, so a drop is proportional to its resistance.
-    Each run is taken relative to its own mean drop, which removes the common change of the
-    ladder current."""
+    Each drop is taken against the same segment's drop in the nominal run, because the end
+    segments are sized apart, and each run against its own mean ratio, which removes the
+    common change of the ladder current."""
+    nominal = np.diff(np.asarray(nominal_taps, dtype=float))
     drops = [np.diff(np.asarray(taps, dtype=float)) for taps in tap_sets]
-    if any(len(drop) != TAPS for drop in drops):
+    if len(nominal) != TAPS or any(len(drop) != TAPS for drop in drops):
         raise MeasureError(f"a tap set does not hold {TAPS + 1} taps")
-    return pooled_sigma([drop / drop.mean() for drop in drops])
+    ratios = [drop / nominal for drop in drops]
+    return pooled_sigma([ratio / ratio.mean() for ratio in ratios])
 
 
 def range_centre(taps, j):
@@ -939,8 +942,10 @@ def measure(folder, mismatch=True, workers=4):
                    "residue_offset_range_sigma_v": None, "comparator_offset_sigma_v": None})
     if mismatch:
         sets = [results[f"ladder_seed{seed}"][0] for seed in seeds["ladder"]]
-        params["segment_sigma"] = segment_sigma([[figures[f"tap_{k}"] for k in range(TAPS + 1)] for figures in sets])
-        params["flash_segment_sigma"] = segment_sigma([[figures[f"flash_{k}"] for k in range(TAPS + 1)] for figures in sets])
+        params["segment_sigma"] = segment_sigma([[figures[f"tap_{k}"] for k in range(TAPS + 1)] for figures in sets],
+                                                params["taps_v"])
+        params["flash_segment_sigma"] = segment_sigma([[figures[f"flash_{k}"] for k in range(TAPS + 1)] for figures in sets],
+                                                      params["flash_taps_v"])
 
         # deviations from the nominal run, each offset against its own run's taps
         reference = residue_of(results, "", RESIDUE_GROUPS)

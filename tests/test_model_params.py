@@ -95,9 +95,19 @@ def test_segment_sigma_ignores_the_ladder_current():
     for scale in (1.0, 1.1, 0.95):
         drops = 0.6 / 32 * scale * pattern
         sets.append(np.concatenate([[0.6], 0.6 + np.cumsum(drops)]))
-    assert model_params.segment_sigma(sets) == pytest.approx(0.01 * math.sqrt(32 / 31))
+    assert model_params.segment_sigma(sets, IDEAL_TAPS) == pytest.approx(0.01 * math.sqrt(32 / 31))
     with pytest.raises(model_params.MeasureError):
-        model_params.segment_sigma([IDEAL_TAPS[:-1]])
+        model_params.segment_sigma([IDEAL_TAPS[:-1]], IDEAL_TAPS)
+
+
+def test_segment_sigma_takes_each_segment_against_its_nominal_size():
+    sizes = np.ones(32)
+    sizes[[0, 1, 30, 31]] = 0.94                        # end segments drawn apart
+    nominal = np.concatenate([[0.6], 0.6 + np.cumsum(0.6 / sizes.sum() * sizes)])
+    pattern = np.resize([1.01, 0.99], 32)
+    sets = [np.concatenate([[0.6], 0.6 + np.cumsum(0.6 / (sizes * pattern).sum() * sizes * pattern)])]
+    sets.append(np.concatenate([[0.6], 0.6 + np.cumsum(0.6 / (sizes / pattern).sum() * sizes / pattern)]))
+    assert model_params.segment_sigma(sets, nominal) == pytest.approx(0.01, rel=0.05)
 
 
 def test_range_centres_and_inputs():
