@@ -204,3 +204,41 @@ Residue path layout
   that charge reaches the selected summing node. This is the likely cause, and it was not
   confirmed by a run. A shield between the columns of different subtractors, or a Cr short
   gated by SEL so that unselected inner nodes stay still, would remove it.
+
+Model and error budget
+----------------------
+
+- **Residue ranges spaced short of the fine scale.** The model's block runs at tt gave a residue
+  gain of 3.967 instead of 4 (finite OTA gain and the summing-node parasitics) and range offsets
+  that grow with the tap pair, from -11.6 mV in range 0 to +17.9 mV in range 7 at the RA output.
+  The subtractors weigh their reference 0.75 % short of the input, so the ranges were 148.9 mV
+  apart while 16 fine codes spanned 16.14 LSB, and every coarse boundary lost about 0.25 LSB.
+  With no mismatch the model's DNL was 0.27 LSB at tt, 0.43 LSB at ss_cold and 0.40 LSB at
+  ff_hot. The ladders' end segments are now sized apart. The four outside T2..T30 in ``ladder``
+  are 4 x 3.675 um, which widens the subtractor taps by 0.9 %, and the two outside T1..T31 in
+  ``flash_ladder`` are 4 x 18.6 um, which narrows the fine thresholds by 1 % to the RA gain. On
+  the model the DNL with no mismatch fell to 0.12, 0.19 and 0.18 LSB. On transistors, the
+  agreement bench's typical ramp then had 15 of 100 codes one off, where the ramp of the last
+  sign-off had 37.
+- **RA offset common to every range.** Three mismatch seeds of the residue path moved the RA
+  output by -22, +41 and +7 mV in every range alike (sigma 27.5 mV at tt, 31.4 mV at ss_cold),
+  against 1.1 mV between ranges. The OTA's input offset reaches the output multiplied by the
+  noise gain, (Cs + Cr + Cf + parasitics) / Cf, about ten. Referred to the input this is
+  0.73 LSB of converter offset, the source of the offset near +1 LSB that two of the three
+  mismatch ramps showed. An offset moves the whole transfer and leaves DNL alone, but a
+  full-scale sine then clips: the model's worst SNDR at tt was 39.0 dB with it and 42.6 dB
+  without it. It stays open. Auto-zeroing the OTA (the inner nodes sampled against its own
+  virtual ground rather than VCMI), or a larger input pair and PMOS sources in the drawn OTA,
+  would reduce it.
+- **Residue offset that changes sign with the tap pair at ss_cold.** At ss_cold the range offsets
+  are -15.2, -17.1, -15.2, -8.2, +8.2, +16.2, +17.5 and +17.5 mV: flat at the ends and with a
+  16 mV step between ranges 3 and 4, where the two Cr plates of a side swap between T14 and T18.
+  The charge that the Cr tap transmission gates leave on the floating outer plates depends on
+  the tap voltage, and the Cr short carries the difference into Cf. The step is 0.44 LSB at the
+  input and is what the end-segment sizing cannot straighten.
+- **Model draws with independent range offsets.** The first model run drew each range's offset
+  with the pooled 27.5 mV sigma, as if every subtractor had its own RA, and gave 1.17 LSB of DNL
+  at tt. The draws now take one common RA offset and the 1.1 mV range part apart.
+- **Segment sigma with sized end segments.** Once the end segments differed, the model's ladder
+  sigma came out at 2.2 % instead of 0.72 %, because each run was taken against its mean drop.
+  Each segment is now taken against its own nominal drop.

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Model against transistors on the typical ramp.
 
-The ramp of the whole converter runs as the ramp bench's slices, while the block simulations of
+The ramp of the whole converter runs as the ramp bench's slices, then the block simulations of
 model_params give the model its parameters at the same corner with no mismatch. The model then
 converts the inputs that the transistors sampled, one for one.
 """
 import argparse
-import concurrent.futures
 import os
 import pathlib
 import sys
@@ -40,12 +39,10 @@ def main(argv=None):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/agreement")).resolve()
     (folder / "blocks").mkdir(parents=True, exist_ok=True)
     try:
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            ramp = pool.submit(ramp_slices.run_slices, folder, arguments.period, arguments.slices,
-                               arguments.conversions, arguments.warmup)
-            blocks = pool.submit(model_params.measure, folder / "blocks", mismatch=False, workers=2)
-            vin, ideal, transistor_codes, _, _ = ramp.result()
-            params = blocks.result()
+        # one after the other, so that the bench never holds more than four ngspice runs
+        vin, ideal, transistor_codes, _, _ = ramp_slices.run_slices(folder, arguments.period, arguments.slices,
+                                                                    arguments.conversions, arguments.warmup)
+        params = model_params.measure(folder / "blocks", mismatch=False, workers=2)
 
         binary = model_bench.compile_model(folder)
         parameter_file = folder / "model_tt.params"
