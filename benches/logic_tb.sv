@@ -62,14 +62,14 @@ module logic_tb;
         return code < 0 ? 0 : (code > 127 ? 127 : code);
     endfunction
 
-    // Inputs applied from each TRACK rise; the word of input n is checked one conversion later.
+    // Inputs applied from each TRACK rise; the word of input n is checked after the next fall 0.
     real inputs [$];
 
     task automatic model_convert(input bit after_reset);
         for (int n = 0; n <= inputs.size(); n++) begin
             @(posedge converter.track);
             if (n < inputs.size()) model_vin = inputs[n];
-            #1;
+            @(negedge clk) #1;
             if (n == 0 && after_reset)
                 check(!model_dvalid && model_d == 0, "model: DVALID low until the first conversion after reset");
             else if (n > 0)
@@ -79,19 +79,27 @@ module logic_tb;
     endtask
 
     // One conversion, called 1 ns after its rise 0: thermometers appear as the comparators would give them.
+    // The word of a conversion appears at the fall 0 after the next rise 0, and it is checked there.
+    int last_code = -1;
+
+    task automatic check_word();
+        check(d == 7'(last_code) && dvalid, $sformatf("D = %0d after fall 0, got %0d", last_code, d));
+    endtask
+
     task automatic convert(input logic [6:0] coarse, input logic [30:0] fine);
-        int code;
-        code = expected_code(coarse, fine);
         check(track && !amp && !strc && sel == 0, "TRACK alone after rise 0");
-        #20;
+        #12.5 if (last_code >= 0) check_word();
+        #7.5;
         thc = coarse;
         #5 check(!track && strc && !amp, "STRC after rise 1");
         #12.5 check(amp && $onehot(sel) && sel == (8'd1 << $countones(coarse)), "one-hot SEL with AMP at fall 1");
         thc = ~coarse;                 // the coarse flash is back on its taps
         #50 check(amp && strf && sel == (8'd1 << $countones(coarse)), "STRF at fall 3 while AMP holds");
         thf = fine;
-        #12.5 check(d == 7'(code) && dvalid, $sformatf("D = %0d for j = %0d F = %0d, got %0d", code, $countones(coarse), $countones(fine), d));
-        check(!amp && sel == 0 && track, "AMP and SEL low, TRACK high after rise 0");
+        #12.5 check(!amp && sel == 0 && track, "AMP and SEL low, TRACK high after rise 0");
+        if (last_code >= 0) check_word();
+        last_code = expected_code(coarse, fine);
+        thf = ~fine;                   // D must come from THF as taken at rise 0
     endtask
 
     initial begin
@@ -121,8 +129,10 @@ module logic_tb;
         convert(7'b0101111, 31'h0000_f7ff);                 // j 5, F 15
         convert(7'b0000100, 31'h0000_3fdf);                 // j 1, F 13
 
+        #12.5 check_word();
+
         // RESET DURING A CONVERSION
-        #30 rst_n = 1'b0;
+        #17.5 rst_n = 1'b0;
         repeat (2) @(posedge clk);
         #1 count_unknown("in a second reset");
         check(!track && !amp && sel == 0 && !dvalid, "second reset clears the outputs");

@@ -47,10 +47,11 @@ module model_tb;
         @(negedge clk) rst_n = 1'b1;
     end
 
-    // The word of conversion n is registered on the rising edge that starts conversion n + 1.
+    // The word of conversion n is registered on the falling edge after the TRACK rise that
+    // starts conversion n + 1.
     always @(posedge converter.track) begin
         if (converted < samples.size()) vin = samples[converted];
-        #1;
+        @(negedge clk) #1;
         if (dvalid) begin
             $fdisplay(codes_file, "%0d", d);
             if (converted == samples.size()) begin

@@ -15,10 +15,11 @@ module adc_logic (
     output logic        dvalid
 );
 
-    logic [1:0] phase;            // rising edges since the conversion started
-    logic       amp_late;         // AMP from fall 1 until fall 0
-    logic [2:0] coarse_count;
-    logic [7:0] sel_onehot;
+    logic [1:0]  phase;           // rising edges since the conversion started
+    logic        amp_late;        // AMP from fall 1 until fall 0
+    logic [2:0]  coarse_count;
+    logic [7:0]  sel_late;        // SEL from fall 1 until fall 0
+    logic [30:0] fine;            // THF taken at rise 0
 
     // ONES COUNT
     // Counting, not decoding, keeps a bubbled thermometer to one range.
@@ -43,23 +44,22 @@ module adc_logic (
     endfunction
 
     // RISING EDGES
+    // THF is taken at rise 0, while STRF still holds the fine decision, and is counted and
+    // corrected into D in the half period up to fall 0.
     always_ff @(posedge clk) begin
         if (!rst_n) begin
-            phase  <= 2'd3;               // the first edge after reset is rise 0
-            track  <= 1'b0;
-            strc   <= 1'b0;
-            d      <= 7'd0;
-            dvalid <= 1'b0;
+            phase <= 2'd3;                // the first edge after reset is rise 0
+            track <= 1'b0;
+            strc  <= 1'b0;
         end else begin
             phase <= phase + 2'd1;
             track <= (phase == 2'd3);
             strc  <= (phase != 2'd3);
-            if (phase == 2'd3 && amp_late) begin
-                d      <= correct(coarse_count, count_ones(thf));
-                dvalid <= 1'b1;
-            end
         end
     end
+
+    // fall 0 reads the copy of rise 0
+    always_ff @(posedge clk) fine <= thf;
 
     // FALLING EDGES
     always_ff @(negedge clk) begin
@@ -67,19 +67,29 @@ module adc_logic (
             amp_late     <= 1'b0;
             strf         <= 1'b0;
             coarse_count <= 3'd0;
-            sel_onehot   <= 8'd0;
+            sel_late     <= 8'd0;
+            d            <= 7'd0;
+            dvalid       <= 1'b0;
         end else begin
             amp_late <= strc;             // strc is low before the first conversion
             strf     <= strc && (phase == 2'd3);
             if (phase == 2'd1) begin
                 coarse_count <= count_coarse(thc);
-                sel_onehot   <= 8'd1 << count_coarse(thc);
+                sel_late     <= 8'd1 << count_coarse(thc);
+            end else if (phase == 2'd0) begin
+                sel_late <= 8'd0;
+            end
+            if (phase == 2'd0 && amp_late) begin
+                d      <= correct(coarse_count, count_ones(fine));
+                dvalid <= 1'b1;
             end
         end
     end
 
-    // AMP ends at rise 0, a half period before amp_late does
-    assign amp = amp_late && (phase != 2'd0);
-    assign sel = amp ? sel_onehot : 8'd0;
+    // PHASE OUTPUTS
+    // Each is one gate from a falling-edge register and STRC, to meet the 2.5 ns output budget.
+    // AMP and SEL end with STRC at rise 0, a half period before their own registers do.
+    assign amp = amp_late && strc;
+    assign sel = sel_late & {8{strc}};
 
 endmodule
