@@ -14,6 +14,7 @@ module bist_tb;
     logic        track, strc, amp, strf, dvalid;
     logic [7:0]  sel;
     logic [6:0]  d;
+    logic        bist_enable = 1'b0;
     logic        capture = 1'b0;
     logic [3:0]  address = '0;
     logic [15:0] data;
@@ -21,6 +22,7 @@ module bist_tb;
 
     int unknown_outputs = 0;
     int bench_errors = 0;
+    int gating_errors = 0;
     int codes_read = 0;
 
     adc_digital dut (.*);
@@ -73,8 +75,9 @@ module bist_tb;
     endtask
 
     // RAMP
-    // Conversion n is sampled at rise 1 of conversion n + 1, so capture rises just after the
-    // sample of the last warm-up conversion and falls just after that of the last code.
+    // Conversion n is sampled at rise 2 of conversion n + 1. Capture rises a cycle after the
+    // sample of the last warm-up conversion, and the synchroniser's two cycles keep it high
+    // until the last code has been sampled.
     int ramp[$];
 
     task automatic run_ramp();
@@ -134,13 +137,37 @@ module bist_tb;
         $fclose(file);
         codes_read = codes.size();
 
-        // RESET
+        // RESET WITH THE TEST DISABLED
         repeat (6) @(posedge clk);
         #1 count_unknown("in reset");
+        if (done || data != 0) begin
+            $display("gating_error: the self-test was not reset with its clock gated");
+            gating_errors++;
+        end
         @(negedge clk);
         rst_n = 1'b1;
         repeat (3) @(posedge clk);
         #1 count_unknown("after reset");
+
+        // A capture while the test is disabled must leave no trace.
+        repeat (300) ramp.push_back(100);
+        run_ramp();
+        repeat (EVALUATION_LIMIT) begin
+            @(posedge clk);
+            if (done || data != 0) break;
+        end
+        if (done || data != 0) begin
+            $display("gating_error: the self-test ran while disabled");
+            gating_errors++;
+        end
+        bist_enable = 1'b1;
+        repeat (4) @(posedge clk);             // synchroniser and gate
+        read_register(11, register_value[11]);
+        if (register_value[11] != 0) begin
+            $display("gating_error: %0d hits counted while disabled", register_value[11]);
+            gating_errors++;
+        end
+        ramp.delete();
 
         // A complete run and an aborted one come first, so the real run shows that every
         // capture starts from an empty histogram.
@@ -157,6 +184,24 @@ module bist_tb;
 
         // READOUT
         for (int number = 0; number <= 12; number++) read_register(number, register_value[number]);
+
+        // RESET WITH THE TEST DISABLED AGAIN
+        // The results stay readable once the clock stops, and a reset still clears them.
+        bist_enable = 1'b0;
+        repeat (5) @(posedge clk);
+        address = 4'(11);
+        repeat (READ_WAIT) @(posedge clk);
+        #1 if (data != register_value[12] || !done) begin
+            $display("gating_error: the results changed when the clock stopped");
+            gating_errors++;
+        end
+        rst_n = 1'b0;
+        repeat (6) @(posedge clk);
+        #1 count_unknown("in the reset after the test");
+        if (done || data != 0) begin
+            $display("gating_error: a reset with the clock gated did not clear the results");
+            gating_errors++;
+        end
 
         $display("codes_read = %0d", codes_read);
         $display("done = %0d", register_value[0][0]);
@@ -178,6 +223,7 @@ module bist_tb;
         $display("inner_hits = %0d", register_value[12]);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("bench_errors = %0d", bench_errors);
+        $display("gating_errors = %0d", gating_errors);
         $finish;
     end
 

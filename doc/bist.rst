@@ -5,7 +5,8 @@ The self-test (``rtl/adc_bist.sv``) measures the converter's DNL, INL and offset
 domain, for the production tester. It is a code-density test of a slow ramp that the tester applies
 to the input. The self-test counts the hits of every code while the ramp runs, finds the worst codes
 once the ramp has ended, and holds the results in registers that the tester reads one at a time.
-It sits beside ``adc_logic`` in ``adc_digital`` (``rtl/adc_digital.sv``) and runs on the same CLK.
+It sits beside ``adc_logic`` in ``adc_digital`` (``rtl/adc_digital.sv``) and runs on the same CLK
+through a clock gate, which stops it whenever ``bist_enable`` is low.
 
 Measurement
 -----------
@@ -30,14 +31,17 @@ Test sequence
 -------------
 
 1. Reset the converter (RST_N low) as in normal operation.
-2. Raise ``capture`` and run the ramp. It should give about 64 hits a code (16 at least) and
+2. Raise ``bist_enable`` and keep it high until the last register has been read. The self-test's
+   clock starts 4 CLK cycles later.
+3. Raise ``capture`` and run the ramp. It should give about 64 hits a code (16 at least) and
    over-range both ends by a few LSB. The histogram is cleared when ``capture`` rises.
-3. Lower ``capture`` when the ramp has ended. ``done`` rises at most 2,500 CLK cycles later
+4. Lower ``capture`` when the ramp has ended. ``done`` rises at most 2,500 CLK cycles later
    (63 us at 40 MHz).
-4. For each register, set ``address`` and read ``data`` at least 48 CLK cycles later.
+5. For each register, set ``address`` and read ``data`` at least 48 CLK cycles later.
 
-``capture`` and ``address`` are asynchronous to CLK. A new rise of ``capture`` at any time restarts
-the test.
+``bist_enable``, ``capture`` and ``address`` are asynchronous to CLK. A new rise of ``capture`` at
+any time restarts the test. When ``bist_enable`` falls, the self-test stops where it is and
+``data`` and ``done`` hold their values.
 
 Ports
 -----
@@ -50,6 +54,9 @@ Ports
    * - Port
      - Direction
      - Function
+   * - bist_enable
+     - in
+     - high for the whole test, low in normal operation
    * - capture
      - in
      - high while the tester's ramp runs
@@ -146,9 +153,16 @@ Bits 7 to 15 read zero.
 Implementation
 --------------
 
-- **Sampling.** ``adc_logic`` updates D on one rising CLK edge in four, and raises DVALID with the
-  first update. The self-test takes the first code on the edge after DVALID rises and every fourth
-  edge from then on, so it samples each code once, in the middle of its four-cycle hold.
+- **Clock gate.** ``bist_enable`` passes a two-stage synchroniser and a register that also turns
+  the clock on while RST_N is low, and that register drives the enable of the kit's integrated
+  clock gate (``sky130_fd_sc_hd__dlclkp_1``, through the flow's ``OPENROAD_CLKGATE`` module when
+  the define ``OPENROAD_CLKGATE`` is set). Simulation and plain synthesis use a falling-edge
+  register and an AND gate in its place, which gates the same cycles. The reset therefore works
+  with the test disabled, but RST_N must stay low over at least two rising CLK edges.
+- **Sampling.** ``adc_logic`` updates D on one falling CLK edge in four (fall 0, 87.5 ns after the
+  sampling instant at 10 MS/s), and raises DVALID with the first update. The self-test copies D
+  and DVALID on every rising edge, takes the first code on the edge after the copy of DVALID
+  rises and every fourth edge from then on, so it samples each code once, in its four-cycle hold.
 - **Histogram ring.** The counts of codes 1 to 126 are 8-bit words in a ring of plain flip-flops
   that moves one word a clock. A random-access version (126 words of enable flip-flops with a
   read multiplexer) took about 1,000 cells more in the flow's synthesis. A code that arrives while
@@ -180,11 +194,10 @@ Limits
 - A code with more than 255 hits (DNL above +2.98 LSB at 64 hits a code) is held at 255, and
   bit 3 of the status is set.
 - The offset count saturates at 1023 hits, which is 16 LSB at 64 hits a code.
-- Every flip-flop of the self-test is clocked by CLK in normal operation too. OpenSTA's estimate
-  for the synthesised ``adc_digital`` at 40 MHz, from the tt Liberty with no data activity and
-  before the clock tree, is 2.4 mW, nearly all of it the clock pins of the self-test's 1,409
-  flip-flops. Its clock should be gated outside the test (for example with the flow's
-  ``OPENROAD_CLKGATE`` cell), which the RTL does not do yet.
+- The self-test draws power only while ``bist_enable`` is high. With it low, the flow's power
+  report for ``adc_digital`` at 10 MS/s (tt Liberty, extracted wires, thermometer inputs at 0.25
+  transitions a cycle) gives 1.11 mW, against 5.58 mW before the clock was gated. Of that, the
+  gated clock tree takes 1 uW, and the clock tree of ``adc_logic`` 0.13 mW.
 
 Verification
 ------------
@@ -201,6 +214,12 @@ The testbench drives ``adc_digital`` through its thermometer inputs, so the code
 own D and DVALID timing. Before the code file it runs one complete capture and one capture that
 it restarts during the evaluation, so the results also show that every capture starts from an empty
 histogram. It counts unknown output bits in reset, after reset and at every register read.
+
+The testbench also checks the clock gate, and prints the number of failed checks as
+``gating_errors``, which must be zero. It resets the converter with ``bist_enable`` low and
+expects ``data`` and ``done`` cleared, runs a ramp with the test disabled and expects no
+evaluation and no hits, and after the readout lowers ``bist_enable`` again, expects ``data`` to
+hold while ``address`` changes, and expects a reset to clear the results.
 
 The same target synthesises ``adc_digital`` with Yosys to the kit's sky130_fd_sc_hd Liberty (tt,
 25 C), fails on any latch, and prints the cell count. The stock OpenROAD flow's synthesis step

@@ -8,6 +8,8 @@ export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,adc_digital.sv adc_logic.
 export PLATFORM = sky130hd
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export ADC_SDC_FILE = $(SDC_FILE)
+# the self-test's clock passes the kit's integrated clock gate
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 
 # SYNTHESIS
 export SYNTH_HDL_FRONTEND = slang

@@ -20,7 +20,7 @@ set_timing_derate -late 1.05
 # PORT GROUPS
 set coarse_inputs [get_ports {thc[*]}]
 set fine_inputs [get_ports {thf[*]}]
-set asynchronous_inputs [get_ports {capture address[*]}]
+set asynchronous_inputs [get_ports {bist_enable capture address[*]}]
 set reset_input [get_ports rst_n]
 set phase_outputs [get_ports {track strc amp strf sel[*]}]
 set data_outputs [get_ports {d[*] dvalid data[*] done}]
@@ -51,7 +51,7 @@ set_input_delay {*}$outside -clock_fall -min 0.5 $fine_inputs
 set_input_delay {*}$outside -max 5.0 $reset_input
 set_input_delay {*}$outside -min 0.5 $reset_input
 
-# The self-test's controls are asynchronous. CAPTURE passes a synchroniser,
+# The self-test's controls are asynchronous. BIST_ENABLE and CAPTURE pass synchronisers,
 # and the readout loop tolerates an address that changes at its sampling
 # edge, so both get a bound to their first register and no hold check.
 set_input_delay 0.0 -clock clk $asynchronous_inputs

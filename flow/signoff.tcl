@@ -23,11 +23,12 @@ if {$::env(FLOW_CORNER) eq "typical"} {
     # POWER
     # Every comparator output returns to its reset level once a conversion and
     # is high in half of them, one transition in four clock cycles. Reset is
-    # released, the self-test is idle, and the tester's inputs hold still.
+    # released, the self-test is disabled with its clock gated, and the
+    # tester's inputs hold still.
     set_power_activity -input -activity 0.0
     set_power_activity -input_ports [get_ports {thc[*] thf[*]}] -activity 0.25
     set_power_activity -input_ports [get_ports rst_n] -activity 0.0 -duty 1.0
-    set_power_activity -input_ports [get_ports capture] -activity 0.0 -duty 0.0
+    set_power_activity -input_ports [get_ports {bist_enable capture}] -activity 0.0 -duty 0.0
     report_power -digits 6
 } else {
     # TIMING

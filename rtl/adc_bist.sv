@@ -10,7 +10,7 @@
 // codes of one turn (32 conversions) to a few neighbours, and a cache overflow is flagged.
 
 module adc_bist (
-    input  logic        clk,
+    input  logic        clk,        // gated outside the test
     input  logic        rst_n,      // synchronous, active low
     input  logic [6:0]  d,
     input  logic        dvalid,
@@ -61,13 +61,21 @@ module adc_bist (
     state_t state;
 
     // SAMPLE STROBE
-    // adc_logic updates D on one rising edge in four, the first time together with DVALID's
-    // rise. Each code is taken on the edge after its update.
+    // adc_logic updates D on one falling edge in four, the first time together with DVALID's
+    // rise. Both are copied on the next rising edge, and each copy is taken on the rising edge
+    // after, so the paths from the logic's falling-edge registers end at a register of their own.
+    logic [6:0] code;
+    logic       code_valid;
     logic       started;
     logic [1:0] slot;
     logic       sample;
 
-    assign sample = started ? (slot == 2'd0) : dvalid;
+    always_ff @(posedge clk) begin
+        code       <= d;
+        code_valid <= dvalid;
+    end
+
+    assign sample = started ? (slot == 2'd0) : code_valid;
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
@@ -102,9 +110,9 @@ module adc_bist (
     logic [6:0]                 position;          // code whose word is at the head of the ring
 
     assign counting     = state == COUNT && capture_sync[1] && sample;
-    assign inner_sample = counting && d != 7'd0 && d != 7'(TOP);
-    assign bypass       = inner_sample && d == position;
-    assign to_entry     = inner_sample && d != position;
+    assign inner_sample = counting && code != 7'd0 && code != 7'(TOP);
+    assign bypass       = inner_sample && code == position;
+    assign to_entry     = inner_sample && code != position;
 
     // CACHE
     logic [ENTRIES-1:0]                 entry_valid, flush_hit, match, allocate;
@@ -115,7 +123,7 @@ module adc_bist (
 
     for (genvar i = 0; i < ENTRIES; i++) begin : entry
         assign flush_hit[i] = entry_valid[i] && entry_code[i] == position;
-        assign match[i]     = entry_valid[i] && entry_code[i] == d;
+        assign match[i]     = entry_valid[i] && entry_code[i] == code;
         if (i == 0) begin : first
             assign allocate[i] = !entry_valid[i];
         end else begin : later
@@ -141,7 +149,7 @@ module adc_bist (
                     entry_count[i] <= entry_count[i] + 1'b1;
                 end else if (to_entry && match == '0 && allocate[i]) begin
                     entry_valid[i] <= 1'b1;
-                    entry_code[i]  <= d;
+                    entry_code[i]  <= code;
                     entry_count[i] <= ENTRY_BITS'(1);
                 end else if (flush_hit[i]) begin
                     entry_valid[i] <= 1'b0;
@@ -161,12 +169,12 @@ module adc_bist (
             sum            <= '0;
             total          <= '0;
         end else if (counting) begin
-            if (d == 7'd0) begin
+            if (code == 7'd0) begin
                 low_seen <= 1'b1;
                 if (end_difference != END_LOW) end_difference <= end_difference - 1'b1;
                 else                           end_full       <= 1'b1;
             end
-            if (d == 7'(TOP)) begin
+            if (code == 7'(TOP)) begin
                 high_seen <= 1'b1;
                 if (end_difference != END_HIGH) end_difference <= end_difference + 1'b1;
                 else                            end_full       <= 1'b1;

@@ -23,7 +23,7 @@ LSB_VALUES = ["dnl_max_lsb", "dnl_min_lsb", "inl_max_lsb", "inl_min_lsb", "offse
 POSITIONS = ["dnl_max_code", "dnl_min_code", "inl_max_transition", "inl_min_transition"]
 COUNTS = ["missing_codes", "total_hits", "inner_hits"]
 FLAGS = ["saturated", "overflow", "end_empty", "no_hits"]
-RUN_CHECKS = ["codes_read", "done", "unknown_outputs", "bench_errors"]
+RUN_CHECKS = ["codes_read", "done", "unknown_outputs", "bench_errors", "gating_errors"]
 NAMES = RUN_CHECKS + FLAGS + LSB_VALUES + POSITIONS + COUNTS
 LINE = re.compile(r"([a-z_]+) = (-?[0-9]+(?:\.[0-9]+)?)")
 
@@ -79,7 +79,7 @@ def parse(text):
 def check_run(bench, codes):
     if bench["codes_read"] != len(codes):
         raise CheckError(f"bench read {bench['codes_read']} codes of {len(codes)}")
-    for name, wanted in [("done", 1), ("unknown_outputs", 0), ("bench_errors", 0)]:
+    for name, wanted in [("done", 1), ("unknown_outputs", 0), ("bench_errors", 0), ("gating_errors", 0)]:
         if bench[name] != wanted:
             raise CheckError(f"{name} = {bench[name]}, expected {wanted}")
 

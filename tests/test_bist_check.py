@@ -23,7 +23,7 @@ def known_ramp(path):
 def python_registers(codes):
     """What a bench that agrees exactly with linearity.py would print."""
     result = linearity.histogram_linearity(codes)
-    values = {"codes_read": len(codes), "done": 1, "unknown_outputs": 0, "bench_errors": 0,
+    values = {"codes_read": len(codes), "done": 1, "unknown_outputs": 0, "bench_errors": 0, "gating_errors": 0,
               "saturated": 0, "overflow": 0, "end_empty": 0, "no_hits": 0,
               "dnl_max_lsb": result.dnl_max, "dnl_min_lsb": result.dnl_min,
               "inl_max_lsb": result.inl_max, "inl_min_lsb": result.inl_min, "offset_lsb": result.offset_lsb,
@@ -76,7 +76,7 @@ def test_bench_error_fails():
         bist_check.parse(text)
 
 
-@pytest.mark.parametrize("name, wrong", [("unknown_outputs", 1), ("done", 0), ("codes_read", 100)])
+@pytest.mark.parametrize("name, wrong", [("unknown_outputs", 1), ("done", 0), ("codes_read", 100), ("gating_errors", 1)])
 def test_failed_run_fails(tmp_path, name, wrong):
     codes = linearity.read_codes(known_ramp(tmp_path / "known.codes"))
     values, _ = python_registers(codes)
