@@ -13,7 +13,7 @@ unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$folder/logic_tb.
 [ -n "$failures" ] && [ -n "$unknown" ] || { echo "the testbench printed no failures or unknown_outputs" >&2; exit 1; }
 
 # SELF-TEST ON THE MODEL'S CODES
-# A converter with the model's tt parameters, and the same with one fine comparator moved by a code
+# A converter with the model's tt parameters, and the same with one range's residue moved by 2 LSB
 python3 scripts/model_codes.py --out "$folder/codes" tests/cases/model_tt.params --missing tests/cases/model_missing_code.params
 python3 scripts/bist_check.py "$folder"/codes/*_ramp_codes.txt > "$folder/bist.log"
 sed "s/^bist_disagreements = /  disagreements in this file: /; s/^file = /code file: /" "$folder/bist.log"

@@ -76,7 +76,7 @@ N -880 -110 -120 -110 {}
 N -880 -110 -880 300 {}
 N -880 300 1300 300 {}
 N 1300 300 2060 300 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 -140 2 1 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 -140 2 1 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -140 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1060 -140 0 0 {name=l22 lab=PHRSTB}
 N 1100 -170 1100 -380 {}
@@ -87,7 +87,7 @@ N 950 -110 1100 -110 {}
 N 1100 -110 1260 -110 {}
 T {own phase, opens 1 ns
 before the tap switches} 1105 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1920 -140 2 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1920 -140 2 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -140 0 0 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 1940 -140 0 1 {name=l25 lab=PHRSTB}
 N 2060 300 2060 -110 {}
@@ -98,8 +98,8 @@ N 2140 -170 2200 -170 {}
 N 2200 -170 2200 80 {}
 N 2200 80 2600 80 {}
 C {devices/lab_wire.sym} 2200 -170 0 1 {name=l26 lab=DP}
-T {as M9, minimum size
-for low injection} 1895 -290 0 1 0.2 0.2 {}
+T {as M9, W=1 so that the
+auto-zero settles at ss_cold} 1895 -290 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -110 0 0 {name=M11 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -110 0 1 {name=l27 lab=VSS}
 N 1100 -170 1300 -170 {}

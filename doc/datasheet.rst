@@ -134,7 +134,9 @@ a conversion at 10 MS/s.
    * - 87.5
      - The fine comparators are strobed.
    * - 100
-     - The logic registers the fine thermometer and updates D and DVALID.
+     - The logic registers the fine thermometer.
+   * - 112.5
+     - The logic updates D and DVALID from the registered thermometers.
 
 The code is D = 16 j + F - 8, clipped to 0..127, where j and F are the ones counts of the coarse
 and fine thermometers. The fine range covers residues of +-15 LSB, so a coarse decision up to

@@ -56,7 +56,7 @@ def output_code(data, times):
 def ramp_errors(data, warmup):
     """(sampling instants, input, ideal code, output code) of every recorded conversion.
 
-    A conversion sampled at t is registered 0.75 periods later and held for one period,
+    A conversion sampled at t is registered 0.875 periods later and held for one period,
     so its word is read 1.25 periods after the sampling instant.
     """
     supply = float(np.median(data["supply"]))

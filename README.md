@@ -160,7 +160,7 @@ redrawn leaf cells with an earlier revision).
 
 The output code is D = 16 j + F - 8, clipped to 0..127, with j the coarse ones count and F the fine
 ones count. A sample taken at the falling edge of TRACK (25 ns into a conversion) appears on D at
-the next conversion's start, 75 ns later. The logic's outputs change 300 ps after their clock
+the first falling CLK edge of the next conversion, 87.5 ns later. The logic's outputs change 300 ps after their clock
 edges, the clock-to-output time of the kit's dfxtp_1 flip-flop at tt.
 
 ## Layout of the repository
