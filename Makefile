@@ -63,6 +63,14 @@ budget: setup
 	@test -s $(MODEL_RUN)/params.json || { echo "run make model first"; exit 1; }
 	SIGNOFF_DIR=build/budget python3 scripts/model_bench.py --params $(MODEL_RUN)/params.json --budget --draws 30
 
+# datasheet plots from the last sign-off run of signoff/adc.toml
+SIGNOFF_SPEC := build/signoff/adc/spec
+
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 scripts/plot_ramp.py $(SIGNOFF_SPEC)/ramp/tt doc/plots/ramp_tt.png --title "ramp at tt, 10 MS/s"
+	python3 scripts/plot_datasheet.py $(SIGNOFF_SPEC) doc/plots
+
 # three fixed mismatch seeds of the typical ramp side by side, outside CI
 mismatch: setup all
 	signoff sim benches/mismatch.toml ramp --corner tt -j 3 --out build/mismatch > build/mismatch.log 2>&1; \

@@ -6,10 +6,12 @@ at 1.8 V. Eight switched-capacitor subtractors sample the input and their own su
 at the sampling instant, while the coarse flash decides, so the residue amplifier only waits for
 the select switch and gets 48 ns of the 100 ns period to settle.
 
-Every figure below comes from ``.ci/run`` on a clean clone at commit 71144cc, which ran
-``signoff run`` on ``signoff/adc.toml`` and ``signoff/residue_path.toml``. The residue path is its
-Magic extraction (capacitance only) in every bench that holds it, and the rest of the converter is
-the schematic with junction areas and estimated wire loads.
+Every figure below comes from ``.ci/run`` on a clean clone at commit 27d77d6, which ran
+``signoff run`` on ``signoff/adc.toml`` and ``signoff/residue_path.toml``, unless it names another
+run. The residue path is its Magic extraction (capacitance only) in every bench that holds it, and
+the rest of the converter is the schematic with junction areas and estimated wire loads. Model
+figures come from the real-number model with parameters from those benches' block runs at the
+same corner. Figures in bold miss their limit and are listed in ``signoff/pending``.
 
 Performance
 -----------
@@ -37,39 +39,39 @@ Performance
      - schematic, extracted residue path
    * - worst transition shift seen on the ramp
      - none
-     - 0.62 LSB
-     - 0.64 LSB
-     - 0.91 LSB
+     - 0.21 LSB
+     - 0.33 LSB
+     - 0.50 LSB
      - schematic, extracted residue path
    * - total power at 10 MS/s
      - at most 8 mW
-     - 2.379 mW
+     - 2.380 mW
      - -
      - -
      - schematic, extracted residue path
    * - conversions after reset to valid codes
      - at most 10
-     - 3
+     - 2
      - 3
      - 2
      - schematic, extracted residue path
    * - residue error 40 ns after select
      - at most 10 mV
-     - 4.78 mV
-     - 4.14 mV
-     - 8.05 mV
+     - 4.94 mV
+     - 4.27 mV
+     - 8.27 mV
      - extracted residue path
    * - RA differential phase margin
      - at least 60 deg
-     - 96.55 deg
-     - 117.34 deg
-     - 92.29 deg
+     - 96.50 deg
+     - 117.07 deg
+     - 92.27 deg
      - schematic
    * - RA common-mode phase margin
      - at least 60 deg
-     - 68.06 deg
-     - 71.09 deg
-     - 68.31 deg
+     - 68.64 deg
+     - 71.82 deg
+     - 68.82 deg
      - schematic
    * - OTA DC gain (design target)
      - at least 66 dB
@@ -79,24 +81,87 @@ Performance
      - schematic
    * - fine comparator offset sigma, 30 samples
      - at most 5 mV
-     - 1.34 mV
+     - 1.36 mV
      - -
      - -
      - schematic
+   * - DNL, worst of 30 mismatch draws
+     - at most 0.5 LSB
+     - 0.326 LSB
+     - **0.608 LSB**
+     - 0.498 LSB
+     - model
+   * - INL, worst of 30 mismatch draws
+     - at most 0.75 LSB
+     - 0.294 LSB
+     - 0.576 LSB
+     - 0.368 LSB
+     - model
+   * - SNDR, full-scale 3.0 MHz sine, worst of 30 draws
+     - at least 40 dB
+     - 40.40 dB
+     - **38.97 dB**
+     - 40.12 dB
+     - model
+   * - model against transistors on the typical ramp
+     - at most 1 LSB
+     - 1 LSB
+     - -
+     - -
+     - model, schematic with extracted residue path
    * - logic testbench mismatches, unknown outputs after reset
      - 0
      - 0, 0
      - -
      - -
      - RTL in Icarus
+   * - logic's route violations after the stock OpenROAD flow
+     - 0
+     - 0
+     - -
+     - -
+     - OpenROAD, sky130hd
+   * - setup and hold slack, slow Liberty (ss, 1.60 V, -40 C), 5 % derate
+     - at least 0 ns
+     - 0.060, 0.466 ns
+     - -
+     - -
+     - OpenROAD, sky130hd
+   * - setup and hold slack, fast Liberty (ff, 1.95 V, -40 C), 5 % derate
+     - at least 0 ns
+     - 1.633, 0.098 ns
+     - -
+     - -
+     - OpenROAD, sky130hd
+   * - logic power at 10 MS/s, self-test gated (added to the power row)
+     - none
+     - 1.107 mW
+     - -
+     - -
+     - OpenSTA on the routed logic
 
 In the same run ``make bootstrap`` kept the bootstrap's main switch under its oxide limit at every
-corner (largest gate-source voltage 1.694 V at tt, 1.538 V at ss_cold and 1.840 V at ff_hot,
-against the corner's supply or 1.95 V). The OTA's DC gain at ff_hot is under its 66 dB design
-target, which no locked row holds. The crossed corners are in ``doc/crossed_corners.rst``, and the
+corner (@@BOOT@@, against the corner's supply or 1.95 V). The OTA's DC gain at ff_hot is under its
+66 dB design target, which no locked row holds. The converter with its logic draws 3.49 mW at tt
+(2.380 mW of transistors and 1.107 mW of logic). The crossed corners are in ``doc/crossed_corners.rst``, and the
 mismatch ramp, which misses 1 LSB on two of three seeds, is in the README.
 
 .. image:: plots/ramp_tt.png
+
+The residue after its select at every corner, on the extracted residue path (settling bench, both
+full-scale residues of range 3, fine flash as load):
+
+.. image:: plots/settling.png
+
+The RA's differential loop gain and phase at every corner (loop bench, schematic):
+
+.. image:: plots/loop_gain.png
+
+DNL and INL of the model's worst draw at its worst corner, and the spectrum of its worst SNDR draw:
+
+.. image:: plots/model_dnl_inl.png
+
+.. image:: plots/model_spectrum.png
 
 Residue path layout
 -------------------
@@ -155,12 +220,14 @@ Blocks
    * - ladder
      - 32 res_high_po
      - 1
-     - 4 x 4 um segments of 425 ohm between VREFN and VREFP, taps for the subtractors
+     - 4 x 4 um segments of 425 ohm between VREFN and VREFP, taps for the subtractors; the four
+       segments outside T2..T30 are 4 x 3.675 um, so the subtractor taps span 0.9 % more
    * - flash_ladder
      - 32 res_high_po
      - 1
-     - 4 x 16 um segments of about 1.6 kohm, taps for both flashes, so that the fine flash's kick
-       stays off the subtractor taps
+     - 4 x 16 um segments of about 1.4 kohm, taps for both flashes, so that the fine flash's kick
+       stays off the subtractor taps; the two end segments are 4 x 18.6 um, so the fine thresholds
+       span 1 % less, as the RA's gain does
    * - bootstrap
      - 26 MOS, 11 MIM units
      - 2
@@ -188,8 +255,8 @@ Blocks
    * - comparator
      - 26 MOS, 2 MIM, 2 res_high_po
      - 38
-     - capacitive input with auto-zeroed preamplifier, StrongARM latch, inner reset on its own
-       phase ahead of the tap switches
+     - capacitive input with auto-zeroed preamplifier, StrongARM latch, inner reset (hvt, W=1 um)
+       on its own phase ahead of the tap switches
    * - bias
      - 12 MOS, 7 MIM, 4 res_high_po
      - 1
@@ -204,8 +271,194 @@ The converter holds about 1,300 MOSFETs. The logic (phases, ones counts, one-hot
 correction and output register) is synthesisable SystemVerilog that runs in ngspice through
 d_cosim and Icarus.
 
+Real-number model
+-----------------
+
+``model/adc_model.sv`` holds the converter's equations around the logic itself
+(``rtl/adc_logic.sv``), and Icarus runs it:
+
+- The subtractor ladder's taps T0..T32 and the flash ladder's taps F0..F32, with the drop of the
+  20 ohm reference sources.
+- Coarse comparator i decides on the live input against flash tap pair 4i plus its offset.
+- Subtractor j holds gain_j x (input - (T_4j+2 - T_30-4j)) + offset_j at the RA output, of which
+  the fraction settling_j is still missing at the fine strobe.
+- Fine comparator m decides on the residue against flash tap pair m plus its offset.
+- The sampled kT/C noise, the RA's output noise and the comparators' input noise are seeded
+  Gaussian draws, sized from ``.noise`` of each network held in one phase. ngspice has no periodic
+  noise analysis, so these are estimates.
+
+The bench ``model`` (``scripts/model_bench.py``) takes every parameter from its own block runs at
+the corner that signoff sets (``scripts/model_params.py``): an operating point of both ladders, the
+extracted residue path on its real phases with the fine flash as load (two inputs in each of the
+eight ranges, from a settled state), the comparator's offset search and three ``.noise`` runs.
+The sigmas come from fixed-seed mismatch runs of the same blocks: 20 of the ladders, 8 of the
+comparator (pairs 1, 16 and 31) and 3 of the residue path (ranges 0, 2, 5 and 7). The model then
+converts a slow ramp of 64 hits a code and a coherent 3.0 MHz sine (1,229 cycles in 4,096
+samples at 10 MS/s, amplitude 600 mV less half an LSB) in each of 30 fixed-seed draws.
+``scripts/linearity.py`` measures DNL and INL by code density (end-point INL) and SNDR from the
+sine, and the bench prints the worst of the draws. ``make model`` runs it at tt and leaves its code
+files in ``build/model``.
+
+.. list-table:: Model parameters from the block runs of the same sign-off run
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - residue gain, ranges 0 to 7
+     - 3.964 to 3.975
+     - 3.958 to 3.972
+     - 3.950 to 3.959
+     - 
+   * - residue offset at the RA output, range 0 / 3 / 4 / 7
+     - -11.7 / -3.0 / +6.0 / +18.0
+     - -15.1 / -8.1 / +8.1 / +17.4
+     - -11.3 / -2.5 / +8.1 / +21.4
+     - mV
+   * - residue still missing at the fine strobe
+     - 0.18 to 0.30
+     - 0.41 to 0.53
+     - 0.48 to 0.66
+     - %
+   * - ladder segment sigma, subtractor / flash ladder
+     - 0.73 / 0.30
+     - 0.73 / 0.30
+     - 0.73 / 0.30
+     - %
+   * - comparator offset, mean / sigma
+     - -0.05 / 1.35
+     - -0.01 / 1.85
+     - -0.13 / 1.61
+     - mV
+   * - RA offset sigma at its output, common to the ranges / per range
+     - 27.5 / 1.1
+     - 31.5 / 2.1
+     - 28.4 / 1.3
+     - mV
+   * - residue gain sigma
+     - 0.054
+     - 0.171
+     - 0.060
+     - %
+   * - noise: sampled (input), RA (output), comparator (input), rms
+     - 0.24, 0.92, 0.56
+     - 0.21, 0.85, 0.55
+     - 0.28, 1.06, 0.66
+     - mV
+
+The residue gain is 0.6 to 1.3 % under 4, from the OTA's finite gain and the summing-node
+parasitics, and the range offsets grow with the tap pair, because the subtractors weigh their
+reference about 0.75 % short of the input. The ladders' end segments take both out to first order:
+the subtractor taps T2..T30 span 0.9 % more than 28 segments, and the fine taps T1..T31 1 % less
+than 30. What is left is the step between ranges 3 and 4, where the Cr plates of a side swap between
+T14 and T18, and the RA's own offset. The noise figures are estimates from ``.noise`` and add to
+about 0.37 mV rms at the input at tt.
+
+Error budget
+------------
+
+.. list-table:: Error budget at ss_cold, the model's worst corner (DNL and INL in LSB)
+   :header-rows: 1
+
+   * - Source
+     - Plan: target
+     - Plan: DNL / INL
+     - Block runs at ss_cold
+     - Model, this source alone: DNL / INL
+   * - residue gain error, range offsets, incomplete settling and taps (the corner's systematic errors)
+     - gain error <= 0.5 %, settling <= 0.3 %, parasitics in common mode only
+     - 0.13 / 0.07
+     - gain 3.958 to 3.972, range offsets -15.1 to +17.4 mV at the RA output, settling 0.41 to 0.53 %
+     - 0.201 / 0.290
+   * - ladder mismatch at the taps
+     - segment sigma <= 1 %
+     - 0.15 / 0.20
+     - segment sigma 0.73 % (subtractor ladder), 0.30 % (flash ladder)
+     - 0.078 / 0.104
+   * - comparator offset (the coarse part is corrected by the overlap)
+     - sigma 2.5 mV
+     - 0.21 / 0.17
+     - sigma 1.85 mV
+     - 0.219 / 0.259
+   * - residue mismatch (RA offset, Cs, Cr and Cf)
+     - not budgeted
+     - -
+     - offset sigma 31.5 mV common to the ranges and 2.1 mV per range at the RA output, gain sigma 0.17 %
+     - 0.267 / 0.207
+   * - kT/C, RA and comparator noise
+     - <= 0.35 mV rms
+     - 0.04 / 0.04
+     - 0.33 mV rms at the input (estimate from ``.noise``)
+     - 0.078 / 0.076
+   * - sum: systematic plus the root-sum-square of the random sources
+     -
+     - 0.43 / 0.40
+     -
+     - 0.564 / 0.646
+   * - the whole model, every source together
+     - limit 0.5 / 0.75
+     -
+     -
+     - **0.608** / 0.576
+
+Each model figure is the worst of the same 30 fixed-seed draws with only that source switched on
+(``make budget`` on the parameters of the sign-off run's model bench at ss_cold). The plan's budget
+closes at 0.43 LSB of DNL, and the converter's does not: it reaches 0.56 LSB by the plan's sum and
+0.61 LSB on the whole model. Two terms exceed their share. The systematic part is 0.20 LSB against
+0.13, because after the end-segment sizing the range offsets still step by 16 mV at the RA output
+between ranges 3 and 4. The residue mismatch was not in the plan: it is led by the OTA's offset,
+which reaches the RA output times the noise gain of about ten. The same offset costs the SNDR,
+which is 40.3 dB with the residue mismatch alone and 43.3 to 43.9 dB with any other source alone,
+because the shifted transfer clips a full-scale sine. At tt the whole model gives 0.326 LSB of DNL
+and at ff_hot 0.498 LSB, so the budget closes there.
+
+Logic and self-test
+-------------------
+
+The logic (``rtl/adc_logic.sv``) makes the phases, counts the thermometers, selects the residue
+and corrects the code. It registers the fine thermometer at rise 0 and loads D and DVALID half a
+period later, so the ones count and the correction have a whole half period. The code-density
+self-test (``rtl/adc_bist.sv``, ``doc/bist.rst``) sits beside it in ``adc_digital`` behind a
+clock gate that ``bist_enable`` opens, and reports DNL, INL and offset in LSB with 8 fractional
+bits. Its check runs it on the model's codes of the tt converter and of one with a missing code,
+and every register agrees with ``scripts/linearity.py`` within one step.
+
+.. list-table:: The kit's stock OpenROAD flow on ``adc_digital`` (sky130hd, CLK 40 MHz, both edges)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - standard cells (without fill and taps)
+     - 4,407
+   * - core area
+     - 117,923 um2
+   * - route violations
+     - 0
+   * - setup / hold slack, ss 1.60 V -40 C, 5 % derate
+     - 0.060 / 0.466 ns
+   * - setup / hold slack, ff 1.95 V -40 C, 5 % derate
+     - 1.633 / 0.098 ns
+   * - power at 10 MS/s, tt, self-test gated
+     - 1.107 mW
+
+The slow Liberty at 1.60 V and -40 C is the kit's nearest below the 1.62 V and -20 C corner, and
+the fast one at 1.95 V and -40 C left less hold slack than the 100 C view. The power comes from
+OpenSTA with each comparator output at 0.25 transitions a clock. It exceeds the 0.5 mW that the
+plan gave the logic, and most of it is in the ones counters' XOR gates, where OpenSTA's vectorless
+propagation of that activity is likely pessimistic.
+
 Open items
 ----------
 
-Every row or part not met or not built is listed in ``signoff/pending``. The real-number model, the
-logic's OpenROAD flow, the digital self-test and the Cf planted fault are not built yet.
+Every row or part not met or not built is listed in ``signoff/pending``, each with its reason:
+
+- DNL at ss_cold (0.608 LSB) and SNDR at ss_cold (38.97 dB) miss, after three attempts recorded
+  there. The DNL is bound by the step of the range offsets between ranges 3 and 4 (tap-switch charge
+  that depends on the tap) and by the comparator offset, and the SNDR by the RA's offset, which
+  clips a full-scale sine in the worse draws. Auto-zeroing the OTA's offset and making the Cr tap
+  switches' charge independent of the tap are the next changes, both inside the drawn residue
+  path.
+- The typical ramp over three mismatch seeds missed 1 LSB on two seeds before the RA's offset was
+  found, and it has not been rerun.

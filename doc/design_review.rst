@@ -141,3 +141,30 @@ the corners and the layout.
        cause is not confirmed, and it stays open (design notes, "Residue path layout").
      - ``ramp`` prints ``transition_shift_lsb``, the least shift of a transition that its codes
        prove.
+   * - R12
+     - The model's block runs gave a residue gain of 3.96 to 3.97 and range offsets that grow with
+       the tap pair, so the coarse ranges sat 0.75 % closer than 16 fine codes.
+     - Every coarse boundary lost about 0.25 LSB, and the model's DNL missed 0.5 LSB at every
+       corner.
+     - The ladders' end segments are sized apart: the subtractor taps T2..T30 span 0.9 % more and
+       the fine thresholds 1 % less. The model's DNL at tt fell from 0.59 to 0.33 LSB, and the
+       typical ramp's worst transition shift from 0.62 to 0.21 LSB. ss_cold still misses
+       (0.608 LSB), and the step between ranges 3 and 4 stays open.
+     - ``model`` at every corner, ``ramp`` and ``agreement``.
+   * - R13
+     - The comparator's offset sigma at ss_cold was 5.59 mV over 10 samples, above the 5 mV of the
+       specification, against 1.37 mV at tt.
+     - The fine comparator offset takes most of the DNL budget at ss_cold.
+     - The high-Vt reset switches of the auto-zero are W=1 instead of 0.42 um, so the stored
+       offset settles in the reset phase at ss_cold. Over the same 10 samples the sigma is
+       2.54 mV at ss_cold, 1.04 mV at tt and 1.25 mV at ff_hot.
+     - ``offset`` (30 samples at tt in CI), and the model bench's own 8 mismatch seeds at every
+       corner (1.35, 1.85 and 1.61 mV).
+   * - R14
+     - The logic counted the fine thermometer between its 6 ns input budget and the D register,
+       8.9 ns of logic in the half period at the slow Liberty corner (-2.74 ns of slack).
+     - flow_setup_slow missed.
+     - THF is registered at rise 0 and D and DVALID load at fall 0, 12.5 ns later. SEL and AMP
+       are each one gate of two registers. Slow setup slack is +0.06 ns, and D now changes
+       87.5 ns after the sampling instant, inside the 1.25-period read of the transistor benches.
+     - ``flow``, ``logic``, and every transistor bench with the logic in d_cosim.

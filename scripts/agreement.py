@@ -40,7 +40,7 @@ def main(argv=None):
     (folder / "blocks").mkdir(parents=True, exist_ok=True)
     try:
         # one after the other, so that the bench never holds more than four ngspice runs
-        vin, ideal, transistor_codes, _, _ = ramp_slices.run_slices(folder, arguments.period, arguments.slices,
+        vin, ideal, transistor_codes, _, seconds = ramp_slices.run_slices(folder, arguments.period, arguments.slices,
                                                                     arguments.conversions, arguments.warmup)
         params = model_params.measure(folder / "blocks", mismatch=False, workers=2)
 
@@ -60,6 +60,7 @@ def main(argv=None):
     print(f"model_max_error_lsb = {np.max(np.abs(model_codes - ideal))}")
     print(f"differing_samples = {np.count_nonzero(difference)}")
     print(f"max_diff_lsb = {np.max(np.abs(difference))}")
+    print(f"slice_elapsed_s = {seconds:.0f}")
     return 0
 
 

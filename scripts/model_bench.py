@@ -179,6 +179,21 @@ def worst(results):
             "sndr_db": sndr["sndr_db"], "sndr_seed": sndr["seed"]}
 
 
+def simulation_workers(asked, memory_per_run_gb=1.0, corners=3, spare_gb=4.0):
+    """Runs side by side: twice those asked where the memory is free for them at every corner.
+
+    Every block run holds about 1 GB for the kit's models, and the sign-off may start this bench at
+    its three corners at once and beside the whole-converter runs. The figures do not depend on the
+    count, only the time does.
+    """
+    try:
+        with open("/proc/meminfo") as handle:
+            free_gb = next(int(line.split()[1]) for line in handle if line.startswith("MemAvailable:")) / 2**20
+    except (OSError, StopIteration, ValueError):
+        return asked
+    return 2 * asked if free_gb >= corners * 2 * asked * memory_per_run_gb + spare_gb else asked
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--draws", type=int, default=30, help="fixed-seed mismatch draws")
@@ -200,16 +215,17 @@ def main(argv=None):
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    workers = simulation_workers(arguments.workers)
     try:
         if arguments.params:
             params = json.loads(arguments.params.read_text())
         else:
             import model_params
-            params = model_params.measure(folder, mismatch=True, workers=arguments.workers)
+            params = model_params.measure(folder, mismatch=True, workers=workers)
         binary = compile_model(folder)
         seeds = [1000 + index for index in range(arguments.draws)]
-        results = run_draws(binary, folder, params, seeds, workers=arguments.workers)
-        budget = {term: worst(run_draws(binary, folder, params, seeds, (term,), term, arguments.workers))
+        results = run_draws(binary, folder, params, seeds, workers=workers)
+        budget = {term: worst(run_draws(binary, folder, params, seeds, (term,), term, workers))
                   for term in TERMS} if arguments.budget else {}
     except (ModelError, linearity.MeasureError, OSError, KeyError, ValueError) as problem:
         print(f"model_bench: {problem}", file=sys.stderr)

@@ -24,45 +24,92 @@ CLK (4 x fs) -> clock buffer -> logic -> phase driver        IBIAS -> bias -> OT
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of this repository at commit 71144cc (ngspice 45,
+The figures come from `.ci/run` on a clean clone of this repository at commit 27d77d6 (ngspice 45,
 gear integration, 2026-12-21), which ran `signoff run` on `signoff/adc.toml` and
-`signoff/residue_path.toml` in 38 minutes on 8 cores. The residue path is simulated as its Magic
-extraction (capacitance only) in every bench that holds it: ramp, ramp15, startup and settling. The
-rest of the converter is the schematic with junction areas and estimated wire loads, and the loop
-bench holds the residue amplifier's schematic cells. The logic rows come from the RTL in Icarus.
+`signoff/residue_path.toml` in @@CI_MIN@@ minutes on 8 cores. The residue path is simulated as its
+Magic extraction (capacitance only) in every bench that holds it: ramp, ramp15, startup, settling,
+model and agreement. The rest of the converter is the schematic with junction areas and estimated
+wire loads, and the loop bench holds the residue amplifier's schematic cells. The model rows come
+from the real-number model with parameters from block runs at the same corner, and the logic and
+flow rows from the RTL in Icarus and the kit's stock OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | ramp_typical, ramp_corners: ramp code error, 10 MS/s | <= 1 LSB | 1 LSB | 1 LSB | 1 LSB | schematic, extracted residue path |
 | ramp_15msps: ramp code error, 15 MS/s (stretch) | <= 1 LSB | 1 LSB | - | - | schematic, extracted residue path |
-| power: total power at 10 MS/s | <= 8 mW | 2.379 mW | - | - | schematic, extracted residue path |
-| startup: conversions after reset to valid codes | <= 10 | 3 | 3 | 2 | schematic, extracted residue path |
-| settling, settling_extracted: residue error 40 ns after select | <= 10 mV | 4.78 mV | 4.14 mV | 8.05 mV | extracted residue path |
-| phase_margin: RA differential phase margin | >= 60 deg | 96.55 deg | 117.34 deg | 92.29 deg | schematic |
-| cm_phase_margin: RA common-mode phase margin | >= 60 deg | 68.06 deg | 71.09 deg | 68.31 deg | schematic |
-| fine_offset_sigma: fine comparator offset sigma, 30 samples | <= 5 mV | 1.34 mV | - | - | schematic |
+| power: total power at 10 MS/s | <= 8 mW | 2.380 mW | - | - | schematic, extracted residue path |
+| startup: conversions after reset to valid codes | <= 10 | 2 | 3 | 2 | schematic, extracted residue path |
+| settling, settling_extracted: residue error 40 ns after select | <= 10 mV | 4.94 mV | 4.27 mV | 8.27 mV | extracted residue path |
+| phase_margin: RA differential phase margin | >= 60 deg | 96.50 deg | 117.07 deg | 92.27 deg | schematic |
+| cm_phase_margin: RA common-mode phase margin | >= 60 deg | 68.64 deg | 71.82 deg | 68.82 deg | schematic |
+| fine_offset_sigma: fine comparator offset sigma, 30 samples | <= 5 mV | 1.36 mV | - | - | schematic |
+| model_dnl: worst DNL over 30 mismatch draws | <= 0.5 LSB | 0.326 LSB | **0.608 LSB** | 0.498 LSB | model |
+| model_inl: worst INL over 30 mismatch draws | <= 0.75 LSB | 0.294 LSB | 0.576 LSB | 0.368 LSB | model |
+| model_sndr: worst SNDR, full-scale 3.0 MHz sine | >= 40 dB | 40.40 dB | **38.97 dB** | 40.12 dB | model |
+| model_agreement: model against transistors on the typical ramp | <= 1 LSB | 1 LSB | - | - | model, schematic with extracted residue path |
 | logic_bench: logic testbench mismatches | 0 | 0 | - | - | RTL in Icarus |
 | logic_reset: unknown outputs after reset | 0 | 0 | - | - | RTL in Icarus |
+| flow_violations: violations after routing | 0 | 0 | - | - | stock OpenROAD flow |
+| flow_setup_slow, flow_hold_slow: slack at ss 1.60 V -40 C, 5 % derate | >= 0 ns | 0.060, 0.466 ns | - | - | stock OpenROAD flow |
+| flow_setup_fast, flow_hold_fast: slack at ff 1.95 V -40 C, 5 % derate | >= 0 ns | 1.633, 0.098 ns | - | - | stock OpenROAD flow |
+
+Figures in bold miss their limit. Both rows are in `signoff/pending` with the three attempts made
+on them, and the datasheet's error budget shows where the margin goes.
 
 Beside the rows:
 
-- The worst transition shift that the ramp's codes prove (`transition_shift_lsb`) is 0.62 LSB at tt,
-  0.64 LSB at ss_cold and 0.91 LSB at ff_hot, and 0.91 LSB at 15 MS/s. Every shift pulls the
-  transitions toward mid-scale, and 37 of the 100 tt codes are one code off. The extracted residue
-  path carries a residue error of -0.39 and +0.49 LSB in ranges 0 and 7 at tt (-0.17 and
-  +0.18 LSB on the schematic), and the cause is not confirmed (`doc/design_notes.rst`, "Residue
-  path layout").
-- The loop bench's operating point and the settling bench's switched residue path agree on the RA
-  output common mode within 6 mV at tt (0.894 and 0.900 V), 3 mV at ss_cold and 14 mV at ff_hot.
-  The OTA's DC gain is 66.6, 67.4 and 64.5 dB.
+- The worst transition shift that the ramp's codes prove (`transition_shift_lsb`) is 0.21 LSB at tt,
+  0.33 LSB at ss_cold and 0.50 LSB at ff_hot, and 0.53 LSB at 15 MS/s. 15 of the 100 tt codes are
+  one code off (27 at ss_cold, 21 at ff_hot). Before the ladders' end segments were sized apart
+  (the previous sign-off, commit 71144cc) the shifts were 0.62, 0.64 and 0.91 LSB and 37 tt codes
+  were off.
+- The extracted residue path carries a residue error of -0.40 and +0.50 LSB in ranges 0 and 7 at
+  tt in the settling bench. The model's block runs show the same pattern in every range: offsets
+  that grow with the tap pair and step where the Cr plates swap taps (`doc/design_notes.rst`,
+  "Model and error budget").
+- The OTA's DC gain is 66.6, 67.4 and 64.5 dB (design target 66 dB).
 - The bootstrap's largest gate-source voltage stays under its oxide limit at every corner
-  (`make bootstrap`): 1.694 V at tt against 1.80 V, 1.538 V against 1.62 V at ss_cold, and
-  1.840 V against 1.95 V at ff_hot.
+  (`make bootstrap`): @@BOOT@@.
+- The logic's own power from the flow (1.107 mW at tt, self-test gated) is not in the power
+  row, which counts what runs as transistors. Together they make 3.49 mW.
 
 ![ramp at tt](doc/plots/ramp_tt.png)
 
-The plot is generated by `scripts/plot_ramp.py` from the tt ramp folder of the run above
-(`build/signoff/adc/spec/ramp/tt`).
+The plots here and in the datasheet are made by `make plots` from the run above
+(`scripts/plot_ramp.py` and `scripts/plot_datasheet.py` on `build/signoff/adc/spec`).
+
+### Real-number model
+
+`model/adc_model.sv` is the converter's equations in SystemVerilog around the logic itself: the
+ladders' taps, the coarse and fine comparators with their offsets and noise, and each subtractor's
+residue as its gain times the input less its tap pair, plus its offset, less the part that has not
+settled at the fine strobe. The bench `model` measures every parameter at its corner with block
+simulations (`scripts/model_params.py`), and the sigmas with the blocks' own fixed-seed mismatch
+runs, then converts a slow ramp and a 3.0 MHz sine in 30 fixed-seed draws in Icarus. DNL, INL and
+SNDR are measured by `scripts/linearity.py`. The bench `agreement` runs the typical ramp's slices
+again and converts the same 100 sampled inputs with the model at its tt parameters: 6 codes differ,
+each by 1 LSB. `make model` runs the model at tt and leaves its code files in `build/model`, and
+`make budget` runs each error source alone on those parameters.
+
+![model DNL and INL](doc/plots/model_dnl_inl.png)
+
+At ss_cold the worst DNL sits at the middle boundary (codes 63 and 64), where the two Cr plates of a
+subtractor side swap between taps 14 and 18 and the residue offset steps by 16 mV at the RA output.
+The SNDR misses because the RA's own offset, common to every range (31 mV sigma at its output,
+0.84 LSB at the input), shifts the whole transfer and the full-scale sine clips in the worse draws.
+
+### Self-test and logic flow
+
+`rtl/adc_bist.sv` is a code-density self-test for the production tester: it counts the hits of
+every code of a slow tester ramp and reports DNL, INL (end-point) and offset in LSB with 8
+fractional bits (`doc/bist.rst`). Its clock is gated off unless `bist_enable` is high. The logic
+bench runs it on the model's codes of a tt converter and of one with a missing code, and every
+register agrees with `scripts/linearity.py` within one step. `flow/run.sh` takes the logic and
+the self-test (`rtl/adc_digital.sv`, 4,407 cells, 117,923 um2 of core) through the kit's stock
+OpenROAD flow with CLK at 40 MHz and both edges in use, and times the routed design at the kit's
+slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty one corner at a time with a 5 %
+derate. The logic draws 1.107 mW at tt with the self-test gated (OpenSTA, comparator outputs at
+0.25 transitions a clock).
 
 ### Mismatch
 
@@ -77,9 +124,11 @@ seeds (signoff's samples 1, 2 and 3 of `benches/mismatch.toml`), outside CI:
 
 Two of the three seeds miss the 1 LSB of the ramp row (`make mismatch` at commit 4a6b9b2). In
 both, almost every code reads one above the ideal and the upper half two above, which is an offset
-of close to +1 LSB on top of the gain error of the nominal run. The offset's source was not
-isolated in this run. The specification's ramp rows are held without mismatch, so CI does not see
-this, and `signoff/pending` lists it.
+of close to +1 LSB on top of the gain error of the nominal run. The model's block runs later put
+the RA's offset at 27.5 mV sigma at its output at tt, common to every range, which is 0.73 LSB of
+converter offset and accounts for it. The mismatch ramp has not been rerun since the ladders and
+the comparator changed. The specification's ramp rows are held without mismatch, so CI does not
+see this, and `signoff/pending` lists it.
 
 ### Drawn residue path
 
@@ -107,19 +156,22 @@ The OTA's DC gain misses its 66 dB design target at three crossings (61.7 dB at 
 A ramp conversion takes about 600 time points of 4.1 Newton iterations each, three quarters of the
 time in the device equations. Each ramp slice holds 25 recorded conversions after 2 warm-up
 conversions. In the run above, with the machine shared by every bench, each long bench took this
-much wall time (ngspice's own count):
+much wall time (ngspice's own count, or the bench's for the model):
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ramp (longest of 4 slices) | 2,078 s | 2,048 s | 2,037 s |
-| ramp15 (longest of 4 slices) | 2,024 s | - | - |
-| startup (one run) | 1,407 s | 1,350 s | 1,876 s |
+| ramp (longest of 4 slices) | 1,678 s | 1,625 s | 1,598 s |
+| ramp15 (longest of 4 slices) | 1,634 s | - | - |
+| startup (one run) | 1,106 s | 1,019 s | 1,412 s |
+| agreement (longest of 4 slices, then 175 s of block runs) | 1,040 s | - | - |
+| model (block runs with 2 workers, then 30 draws) | 867 s | 876 s | 809 s |
+| flow (stock OpenROAD flow and three timing sessions) | about 1,100 s | - | - |
 
-The whole of `.ci/run` took 2,283 s (38 minutes), against 44 minutes for the first circuit with 10
-warm-up conversions a slice and no layout. It prints the wall time of each long bench and of the
-whole run. The sign-off runs its configurations side by side, and the converter's run takes seven
-jobs, so that its four ramp benches and three start-up runs fit in one wave.
-
+The whole of `.ci/run` took @@CI_S@@, against the 45 minutes aimed at. The typical
+ramp runs twice, once in the ramp bench and once in the agreement bench, because benches share no
+results, and the converter's run holds seven jobs at a time so that its ngspice runs stay inside
+the machine's 24 GB. The agreement and model benches therefore start only once the start-up runs
+have ended, and the planted Cf fault runs the model bench again at every corner after the rows.
 ## Set-up on a fresh machine
 
 The typical-corner ramp of the whole converter (four slices of about 15 minutes of one core each):
@@ -138,11 +190,15 @@ this kind of machine and is the project's sign-off. Its last line alone says wha
 only `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the pending
 list (`signoff/pending`), which CI prints. The other tools are those of the machine: ngspice 45
 with its Icarus shim (`ivlng.so`), xschem, Magic, Netgen, KLayout, Icarus Verilog and the sky130A
-PDK under `$PDK_ROOT`. `.ci/run` installs pytest and numpy.
+PDK under `$PDK_ROOT`, and Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` for the
+logic's flow. `.ci/run` installs pytest and numpy.
 
-Longer runs are make targets outside CI: `make mismatch` (the ramp over three mismatch seeds),
-`make crossed` (the crossed corners) and `make compare-schematics` (netgen comparison of the
-redrawn leaf cells with an earlier revision).
+Other make targets: `make model` (the model at tt, with its code files in `build/model`),
+`make budget` (each error source alone, after `make model`), `make flow` (the logic's flow into
+`build/flow`), `make bist` (the self-test against the Python measurement on example ramps) and
+`make plots` (the plots from the last sign-off run, which installs matplotlib). Longer runs outside
+CI: `make mismatch` (the ramp over three mismatch seeds), `make crossed` (the crossed corners) and
+`make compare-schematics` (netgen comparison of the redrawn leaf cells with an earlier revision).
 
 ## Ports
 
@@ -160,8 +216,12 @@ redrawn leaf cells with an earlier revision).
 
 The output code is D = 16 j + F - 8, clipped to 0..127, with j the coarse ones count and F the fine
 ones count. A sample taken at the falling edge of TRACK (25 ns into a conversion) appears on D at
-the first falling CLK edge of the next conversion, 87.5 ns later. The logic's outputs change 300 ps after their clock
-edges, the clock-to-output time of the kit's dfxtp_1 flip-flop at tt.
+the first falling CLK edge of the next conversion, 87.5 ns later. The logic's outputs change 300 ps
+after their clock edges, the clock-to-output time of the kit's dfxtp_1 flip-flop at tt.
+
+The self-test adds the tester's ports `bist_enable`, `capture`, `address[3:0]`, `data[15:0]` and
+`done` to the digital top `adc_digital` (`doc/bist.rst`). The transistor-level benches run
+`adc_logic` alone through d_cosim, so the self-test takes no part in them.
 
 ## Layout of the repository
 
@@ -170,9 +230,11 @@ edges, the clock-to-output time of the kit's dfxtp_1 flip-flop at tt.
 | `cells/` | leaf cells, xschem schematics, netlisted into `build/xschem/` by `make` |
 | `spice/` | the assemblies `residue_path` and `adc` |
 | `layout/` | the Magic script that draws the residue path, and its picture's script |
-| `rtl/` | the logic in SystemVerilog, run in ngspice through d_cosim with Icarus |
+| `rtl/` | the logic in SystemVerilog (run in ngspice through d_cosim with Icarus), the self-test and their top for the flow |
+| `model/` | the real-number model of the converter and its testbench |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and script |
 | `benches/` | ngspice testbenches, the logic's Icarus testbench, the crossed-corner and mismatch configurations |
-| `scripts/` | measurements (ramp code error, ramp slices, oxide check, schematic comparison) |
+| `scripts/` | measurements and benches' scripts (ramp, model, agreement, linearity, self-test check, flow figures, plots) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | datasheet, design review table, design notes, crossed corners, plots |
+| `doc/` | datasheet, self-test, design review table, design notes, crossed corners, plots |
 | `tests/` | tests of the measurements, with their cases, and the planted faults |
