@@ -141,7 +141,8 @@ Performance
      - OpenSTA on the routed logic
 
 In the same run ``make bootstrap`` kept the bootstrap's main switch under its oxide limit at every
-corner (@@BOOT@@, against the corner's supply or 1.95 V). The OTA's DC gain at ff_hot is under its
+corner (largest gate-source voltage 1.694 V at tt, 1.538 V at ss_cold and 1.840 V at ff_hot,
+against the corner's supply or 1.95 V). The OTA's DC gain at ff_hot is under its
 66 dB design target, which no locked row holds. The converter with its logic draws 3.49 mW at tt
 (2.380 mW of transistors and 1.107 mW of logic). The crossed corners are in ``doc/crossed_corners.rst``, and the
 mismatch ramp, which misses 1 LSB on two of three seeds, is in the README.
@@ -153,7 +154,8 @@ full-scale residues of range 3, fine flash as load):
 
 .. image:: plots/settling.png
 
-The RA's differential loop gain and phase at every corner (loop bench, schematic):
+The RA's differential loop gain and phase at every corner (loop bench, schematic). Below about
+100 kHz the curves show the bench's 1 Gohm DC paths, not the amplifier:
 
 .. image:: plots/loop_gain.png
 

@@ -26,7 +26,7 @@ CLK (4 x fs) -> clock buffer -> logic -> phase driver        IBIAS -> bias -> OT
 
 The figures come from `.ci/run` on a clean clone of this repository at commit 27d77d6 (ngspice 45,
 gear integration, 2026-12-21), which ran `signoff run` on `signoff/adc.toml` and
-`signoff/residue_path.toml` in @@CI_MIN@@ minutes on 8 cores. The residue path is simulated as its
+`signoff/residue_path.toml` in 68 minutes on 8 cores. The residue path is simulated as its
 Magic extraction (capacitance only) in every bench that holds it: ramp, ramp15, startup, settling,
 model and agreement. The rest of the converter is the schematic with junction areas and estimated
 wire loads, and the loop bench holds the residue amplifier's schematic cells. The model rows come
@@ -69,7 +69,8 @@ Beside the rows:
   "Model and error budget").
 - The OTA's DC gain is 66.6, 67.4 and 64.5 dB (design target 66 dB).
 - The bootstrap's largest gate-source voltage stays under its oxide limit at every corner
-  (`make bootstrap`): @@BOOT@@.
+  (`make bootstrap`): 1.694 V at tt against 1.80 V, 1.538 V against 1.62 V at ss_cold, and
+  1.840 V against 1.95 V at ff_hot.
 - The logic's own power from the flow (1.107 mW at tt, self-test gated) is not in the power
   row, which counts what runs as transistors. Together they make 3.49 mW.
 
@@ -167,7 +168,7 @@ much wall time (ngspice's own count, or the bench's for the model):
 | model (block runs with 2 workers, then 30 draws) | 867 s | 876 s | 809 s |
 | flow (stock OpenROAD flow and three timing sessions) | about 1,100 s | - | - |
 
-The whole of `.ci/run` took @@CI_S@@, against the 45 minutes aimed at. The typical
+The whole of `.ci/run` took 4,059 s (68 minutes), against the 45 minutes aimed at. The typical
 ramp runs twice, once in the ramp bench and once in the agreement bench, because benches share no
 results, and the converter's run holds seven jobs at a time so that its ngspice runs stay inside
 the machine's 24 GB. The agreement and model benches therefore start only once the start-up runs
