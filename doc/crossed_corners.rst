@@ -382,7 +382,7 @@ Offset with mismatch
 Ten fixed-seed mismatch samples a corner (``--samples 10``) give these sigmas against the
 specification's 5 mV. They were run before the reset got its own phase.
 
-.. list-table:: Offset sigma over 10 mismatch samples (mV), limit 5 mV
+.. list-table:: Offset sigma over 10 mismatch samples (mV), limit 5 mV, with the reset switches at W=0.42 um
    :header-rows: 1
 
    * - Corner
@@ -436,14 +436,16 @@ specification's 5 mV. They were run before the reset got its own phase.
      - 1.76
      - -1.76 / +1.62
 
-Pair 31 misses the 5 mV sigma at ss_cold (5.55 mV, samples from -10.0 to +6.2 mV) and at
-sf_1v62_cold (5.05 mV). Pairs 1 and 16 roughly double there too, while every other corner stays
+Pair 31 missed the 5 mV sigma at ss_cold (5.55 mV, samples from -10.0 to +6.2 mV) and at
+sf_1v62_cold (5.05 mV). Pairs 1 and 16 roughly doubled there too, while every other corner stayed
 near the 1.34 mV that the sign-off run measures at tt over 30 samples. Both failing corners have
-slow nFETs at 1.62 V and -20 C. The specification's row holds the sigma at the typical corner
-only, so CI does not see this, and ``signoff/pending`` lists it. The cause was not found. It is not the order of the edges: on the
-copy with a separate reset line, moving the reset 1 ns ahead left sample 6 at ss_cold unchanged
-(-5.27 mV either way). A candidate not yet tested is the high-Vt reset switch, whose source sits
-near 0.98 V at ss_cold and which may then not finish the reset within PHREF.
+slow nFETs at 1.62 V and -20 C. It was not the order of the edges: on the copy with a separate
+reset line, moving the reset 1 ns ahead left sample 6 at ss_cold unchanged (-5.27 mV either way).
+The high-Vt reset switches of the auto-zero were the cause. With their source near 0.98 V at
+ss_cold they did not finish the reset within PHREF, and at W=1 instead of 0.42 um they do. Over
+the same 10 samples (``signoff sim signoff/adc.toml offset --corner ss_cold --samples 10``) pair 31
+now gives 2.54 mV at ss_cold, 1.04 mV at tt and 1.25 mV at ff_hot. The sf_1v62_cold crossing was
+not rerun.
 
 Running
 -------

@@ -142,10 +142,11 @@ Performance
 
 In the same run ``make bootstrap`` kept the bootstrap's main switch under its oxide limit at every
 corner (largest gate-source voltage 1.694 V at tt, 1.538 V at ss_cold and 1.840 V at ff_hot,
-against the corner's supply or 1.95 V). The OTA's DC gain at ff_hot is under its
-66 dB design target, which no locked row holds. The converter with its logic draws 3.49 mW at tt
-(2.380 mW of transistors and 1.107 mW of logic). The crossed corners are in ``doc/crossed_corners.rst``, and the
-mismatch ramp, which misses 1 LSB on two of three seeds, is in the README.
+against the corner's supply or 1.95 V). The OTA's DC gain at ff_hot is under its 66 dB design
+target, which no locked row holds. The converter with its logic draws 3.49 mW at tt (2.380 mW of
+transistors and 1.107 mW of logic). The crossed corners are in ``doc/crossed_corners.rst``, and
+the mismatch ramp, which missed 1 LSB on two of three seeds before the ladders and the comparator
+changed, is in the README.
 
 .. image:: plots/ramp_tt.png
 

@@ -149,8 +149,9 @@ via (`tests/faults/missing_via.patch`) is caught by LVS.
 `make crossed` runs each block's shortest bench at seven crossings of process, supply, temperature
 and passives, outside CI. `doc/crossed_corners.rst` records every figure. Every block works there.
 The OTA's DC gain misses its 66 dB design target at three crossings (61.7 dB at ff, 1.62 V,
-85 C), and the fine comparator's offset sigma over 10 samples exceeds 5 mV at ss_cold and at sf,
-1.62 V, -20 C (listed in `signoff/pending`).
+85 C). The fine comparator's offset sigma over 10 samples exceeded 5 mV at ss_cold and at sf,
+1.62 V, -20 C, until its auto-zero reset switches were widened. It is now 2.54 mV at ss_cold (the
+sf crossing was not rerun).
 
 ### Simulation time
 
