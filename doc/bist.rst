@@ -180,7 +180,7 @@ Implementation
   corner, against the 16.7 ns period at 60 MHz. The ring moves a word every cycle, so the scan
   takes seven words as they pass, works through them, and waits for the next seven. The 18 groups
   take 133 cycles each.
-- **Readout.** A serial divider takes 17 quotient bits of 512 |N| / S for the addressed result
+- **Readout.** A serial divider takes 17 quotient bits of 512 abs(N) / S for the addressed result
   and rounds them to the nearest step. It repeats this in a loop of 21 CLK cycles, so the result
   registers are computed when read and hold no flip-flops of their own.
 
