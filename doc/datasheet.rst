@@ -6,9 +6,9 @@ at 1.8 V. Eight switched-capacitor subtractors sample the input and their own su
 at the sampling instant, while the coarse flash decides, so the residue amplifier only waits for
 the select switch and gets 48 ns of the 100 ns period to settle.
 
-Every figure below comes from ``.ci/run`` on a clean clone at commit 27d77d6, which ran
-``signoff run`` on ``signoff/adc.toml`` and ``signoff/residue_path.toml``, unless it names another
-run. The residue path is its Magic extraction (capacitance only) in every bench that holds it, and
+Every figure below comes from ``.ci/run`` on a clean clone at commit a3b7561, which ran
+``signoff run`` on ``signoff/adc.toml`` and ``signoff/residue_path.toml`` (the run at 27d77d6 gave
+the same figures), unless it names another run. The residue path is its Magic extraction (capacitance only) in every bench that holds it, and
 the rest of the converter is the schematic with junction areas and estimated wire loads. Model
 figures come from the real-number model with parameters from those benches' block runs at the
 same corner. Figures in bold miss their limit and are listed in ``signoff/pending``.
@@ -407,7 +407,7 @@ Error budget
      - **0.608** / 0.576
 
 Each model figure is the worst of the same 30 fixed-seed draws with only that source switched on
-(``make budget`` on the parameters of the sign-off run's model bench at ss_cold). The plan's budget
+(``make budget`` on the parameters of the model bench at ss_cold from the run at 27d77d6). The plan's budget
 closes at 0.43 LSB of DNL, and the converter's does not: it reaches 0.56 LSB by the plan's sum and
 0.61 LSB on the whole model. Two terms exceed their share. The systematic part is 0.20 LSB against
 0.13, because after the end-segment sizing the range offsets still step by 16 mV at the RA output

@@ -24,9 +24,11 @@ CLK (4 x fs) -> clock buffer -> logic -> phase driver        IBIAS -> bias -> OT
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of this repository at commit 27d77d6 (ngspice 45,
+The figures come from `.ci/run` on a clean clone of this repository at commit a3b7561 (ngspice 45,
 gear integration, 2026-12-21), which ran `signoff run` on `signoff/adc.toml` and
-`signoff/residue_path.toml` in 68 minutes on 8 cores. The residue path is simulated as its
+`signoff/residue_path.toml` in 55 minutes on 8 cores and was green: `SIGNOFF OPEN` for the
+converter, with only the pending rows failing and all three planted faults caught, and
+`SIGNOFF PASS` for the residue path. The run before it, at 27d77d6, gave the same figures. The residue path is simulated as its
 Magic extraction (capacitance only) in every bench that holds it: ramp, ramp15, startup, settling,
 model and agreement. The rest of the converter is the schematic with junction areas and estimated
 wire loads, and the loop bench holds the residue amplifier's schematic cells. The model rows come
@@ -162,14 +164,14 @@ much wall time (ngspice's own count, or the bench's for the model):
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ramp (longest of 4 slices) | 1,678 s | 1,625 s | 1,598 s |
-| ramp15 (longest of 4 slices) | 1,634 s | - | - |
-| startup (one run) | 1,106 s | 1,019 s | 1,412 s |
-| agreement (longest of 4 slices, then 175 s of block runs) | 1,040 s | - | - |
-| model (block runs with 2 workers, then 30 draws) | 867 s | 876 s | 809 s |
-| flow (stock OpenROAD flow and three timing sessions) | about 1,100 s | - | - |
+| ramp (longest of 4 slices) | 1,564 s | 1,538 s | 1,511 s |
+| ramp15 (longest of 4 slices) | 1,548 s | - | - |
+| startup (one run) | 1,070 s | 1,033 s | 1,383 s |
+| agreement (longest of 4 slices, then its block runs) | 962 s | - | - |
+| model (block runs and 30 draws, at 27d77d6 with 2 workers) | 867 s | 876 s | 809 s |
+| flow (stock OpenROAD flow and three timing sessions, at 27d77d6) | about 1,100 s | - | - |
 
-The whole of `.ci/run` took 4,059 s (68 minutes), against the 45 minutes aimed at. The typical
+The whole of `.ci/run` took 3,303 s (55 minutes) at a3b7561, against the 45 minutes aimed at. The typical
 ramp runs twice, once in the ramp bench and once in the agreement bench, because benches share no
 results, and the converter's run holds seven jobs at a time so that its ngspice runs stay inside
 the machine's 24 GB. The agreement and model benches therefore start only once the start-up runs
