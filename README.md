@@ -78,7 +78,7 @@ Beside the rows:
 
 ![ramp at tt](doc/plots/ramp_tt.png)
 
-The plots here and in the datasheet are made by `make plots` from the run above
+The plots here and in the datasheet are made by `make plots` from the run at 27d77d6
 (`scripts/plot_ramp.py` and `scripts/plot_datasheet.py` on `build/signoff/adc/spec`).
 
 ### Real-number model
