@@ -220,22 +220,37 @@ Model and error budget
   the model the DNL with no mismatch fell to 0.12, 0.19 and 0.18 LSB. On transistors, the
   agreement bench's typical ramp then had 15 of 100 codes one off, where the ramp of the last
   sign-off had 37.
-- **RA offset common to every range.** Three mismatch seeds of the residue path moved the RA
-  output by -22, +41 and +7 mV in every range alike (sigma 27.5 mV at tt, 31.4 mV at ss_cold),
-  against 1.1 mV between ranges. The OTA's input offset reaches the output multiplied by the
-  noise gain, (Cs + Cr + Cf + parasitics) / Cf, about ten. Referred to the input this is
-  0.73 LSB of converter offset, the source of the offset near +1 LSB that two of the three
-  mismatch ramps showed. An offset moves the whole transfer and leaves DNL alone, but a
-  full-scale sine then clips: the model's worst SNDR at tt was 39.0 dB with it and 42.6 dB
-  without it. It stays open. Auto-zeroing the OTA (the inner nodes sampled against its own
-  virtual ground rather than VCMI), or a larger input pair and PMOS sources in the drawn OTA,
-  would reduce it.
+- **RA offset common to every range.** Three mismatch seeds of the residue path moved the RA output
+  by -22, +41 and +7 mV in every range alike (sigma 27.5 mV at tt, 31.4 mV at ss_cold), against 1.1
+  mV between ranges. The OTA's input offset reaches the output multiplied by the noise gain, (Cs +
+  Cr + Cf + parasitics) / Cf, about ten. Referred to the input this is 0.73 LSB of converter offset,
+  the source of the offset near +1 LSB that two of the three mismatch ramps showed. An offset moves
+  the whole transfer and leaves DNL alone, but a full-scale sine then clips: the model's worst SNDR
+  at tt was 39.0 dB with it and 42.6 dB without it. Sizing does not remove it. Gate-voltage steps of
+  1 mV on each OTA device, in an operating point with the OTA in unity feedback, put the input pair
+  at 93 % of the offset variance: the kit gives pfet_01v8_lvt a Vth mismatch of 10.9 mV um, 2.7 mV
+  sigma for the 64 / 0.5 um pair, against 0.55 mV from the NMOS sinks and 0.5 mV from the PMOS
+  sources. A pair four times larger (128 / 1 um) halves its sigma but raises its Cgs from 100 to 430
+  fF, and the noise gain from about 11.6 to 18, so the output offset falls by 13 % only. The
+  regular-Vt pfet_01v8 matches 1.9 times better, but its Vth of 1.08 V at ss_cold leaves the tail
+  current source 4 mV of drain-source voltage at 1.62 V. Only an offset-cancelled RA (the inner
+  nodes sampled against the OTA's own virtual ground rather than VCMI) would remove it. It stays as
+  it is: with the range offsets straightened (next entry) the worst of the 30 draws at ss_cold,
+  -1.77 LSB of offset, gives 40.14 dB, where an ideal quantizer with that offset gives 40.55 dB.
 - **Residue offset that changes sign with the tap pair at ss_cold.** At ss_cold the range offsets
-  are -15.2, -17.1, -15.2, -8.2, +8.2, +16.2, +17.5 and +17.5 mV: flat at the ends and with a
-  16 mV step between ranges 3 and 4, where the two Cr plates of a side swap between T14 and T18.
-  The charge that the Cr tap transmission gates leave on the floating outer plates depends on
-  the tap voltage, and the Cr short carries the difference into Cf. The step is 0.44 LSB at the
-  input and is what the end-segment sizing cannot straighten.
+  are -15.2, -17.1, -15.2, -8.2, +8.2, +16.2, +17.5 and +17.5 mV: flat at the ends and with a 16 mV
+  step between ranges 3 and 4, where the two Cr plates of a side swap between T14 and T18. The
+  charge that the Cr tap transmission gates leave on the floating outer plates depends on the tap
+  voltage, and the Cr short carries the difference into Cf. The step is 0.44 LSB at the input and is
+  what the end-segment sizing cannot straighten. With the comparator offset it held the model's DNL
+  at ss_cold to 0.61 LSB and its SNDR to 38.97 dB. The fix is in ``ladder``: its segments lengthen
+  towards the middle (3.525 um at the two ends of each side, then groups of four at 3.995, 4.01 and
+  4.025 um, and 4.09 um for the four between T14 and T18), so that T2, T6, T10 and T14 sit 1.07,
+  1.14, 1.00 and 0.64 mV lower than with equal inner segments, and T30, T26, T22 and T18 as much
+  higher. Each subtractor's reference then carries the mean over the three corners of its own
+  residue offset referred to the input. The steps left between ranges are 0.11 LSB at most at every
+  corner. On the model bench at ss_cold, DNL fell from 0.608 to 0.314 LSB, INL from 0.576 to 0.411
+  LSB, and SNDR rose from 38.97 to 40.14 dB.
 - **Model draws with independent range offsets.** The first model run drew each range's offset
   with the pooled 27.5 mV sigma, as if every subtractor had its own RA, and gave 1.17 LSB of DNL
   at tt. The draws now take one common RA offset and the 1.1 mV range part apart.
