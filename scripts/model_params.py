@@ -25,10 +25,16 @@ LADDER_SEEDS = 20
 RESIDUE_SEEDS = 3
 RESIDUE_GROUPS = ((0, 1), (2, 3), (4, 5), (6, 7))     # ranges of one residue run
 RESIDUE_SEED_GROUPS = ((0, 2), (5, 7))
+# The mismatch runs of the residue path load the RA with the fine flash's input capacitance alone
+# (its .ac input capacitance a side in AMP was 342 fF at ss_cold), six times faster than the 31
+# comparators, and are taken against a nominal run with the same load. The nominal parameters
+# come from runs with the whole fine flash.
+FLASH_INPUT_F = 340e-15
 OFFSET_SEEDS = 8
 OFFSET_PAIRS = (1, 16, 31)
 SETTLE_RANGE = 3                    # range and input (its centre) of the runs that settle the slow nodes
 SETTLE_CONVERSIONS = 12
+RESETTLE_CONVERSIONS = 4            # a mismatch run's settling, from the nominal run's settled state
 NOISE_RANGE = 3
 NOISE_BAND_HZ = (1e4, 1e11)
 NOISE_POINTS = 20                   # a decade
@@ -247,13 +253,14 @@ DRIVEN_NODES = {"0", "vdd", "vrefp_src", "vrefn_src", "vcm_src", "track", "strc"
                 "vinp_src", "vinn_src", "vinp", "vinn"} | {f"selin{j}" for j in range(RANGES)}
 
 
-def residue_deck(header, sequence, vdd, *, flash=True, state=None, previous=None, capture=None, step="1n"):
+def residue_deck(header, sequence, vdd, *, load="flash", state=None, previous=None, capture=None, step="1n"):
     """Residue path on its phases for a sequence of (range, differential input) conversions.
 
     Every period starts where the last ended, with STRC, AMP and STRF high and about to fall, so
     a run can start from the node voltages that another run captured at its end (state, with the
     range of that run's last conversion as previous). A step limit of 1 ns moved the residues by
-    under 0.1 mV against 0.1 ns at tt, and halves the run time."""
+    under 0.1 mV against 0.1 ns at tt, and halves the run time. The RA drives the fine flash
+    (load "flash"), its input capacitance alone ("caps") or nothing (None)."""
     tclk = PERIOD / 4
     half = vdd / 2
     ranges = [j for j, _ in sequence]
@@ -313,7 +320,12 @@ def residue_deck(header, sequence, vdd, *, flash=True, state=None, previous=None
         "+ selin0 selin1 selin2 selin3 selin4 selin5 selin6 selin7 resp resn vbp vcp vcn vbn_ota vbcm vdd 0 residue_path",
         "",
     ]
-    if flash:
+    if load not in ("flash", "caps", None):
+        raise ValueError(f"unknown load {load!r}")
+    if load == "caps":
+        lines += ["* FINE FLASH INPUT CAPACITANCE", f"cloadp resp 0 {FLASH_INPUT_F * 1e15:g}f",
+                  f"cloadn resn 0 {FLASH_INPUT_F * 1e15:g}f", ""]
+    if load == "flash":
         lines += [
             fine_flash("pt ptb ptrb pa pab strfo"),
             "cwpa pa 0 50f",
@@ -817,17 +829,25 @@ def environment(name):
     return value
 
 
-def residue_jobs(folder, header, vdd, groups, label, own_header=None):
-    """A settling run that leaves its state, then the residue runs of groups that start from it."""
-    settle = f"settle{label}"
-    if own_header is not None:
-        header = str(folder / settle / "header.spice")
-    sequence = [(SETTLE_RANGE, input_level(SETTLE_RANGE, 0))] * SETTLE_CONVERSIONS
-    jobs = [Job(settle, residue_deck(header, sequence, vdd, flash=False, capture="state.raw"), [],
-                4 * SETTLE_CONVERSIONS, header=own_header, capture=True)]
+def residue_jobs(folder, header, vdd, groups, label, own_header=None, load="flash", settle=None, start=None):
+    """A settling run that leaves its state, then the residue runs of groups that start from it.
+    With settle, the runs start from the state of that settling run instead; with start, the
+    settling run itself starts from that run's state, for fewer conversions."""
+    jobs = []
+    if settle is None:
+        settle = f"settle{label}"
+        if own_header is not None:
+            header = str(folder / settle / "header.spice")
+        count = SETTLE_CONVERSIONS if start is None else RESETTLE_CONVERSIONS
+        sequence = [(SETTLE_RANGE, input_level(SETTLE_RANGE, 0))] * count
+        state = None if start is None else folder / start / "state.ic"
+        previous = None if start is None else SETTLE_RANGE
+        jobs.append(Job(settle, residue_deck(header, sequence, vdd, load=None, state=state, previous=previous,
+                                             capture="state.raw"), [],
+                        4 * count, header=own_header, capture=True, after=start))
     for group in groups:
         sequence = residue_levels(residue_sequence(group))
-        deck = residue_deck(header, sequence, vdd, state=folder / settle / "state.ic", previous=SETTLE_RANGE)
+        deck = residue_deck(header, sequence, vdd, load=load, state=folder / settle / "state.ic", previous=SETTLE_RANGE)
         jobs.append(Job(f"residue{label}_{''.join(map(str, group))}", deck, residue_names(group),
                         17 * len(sequence), after=settle))
     return jobs
@@ -884,7 +904,8 @@ def measure(folder, mismatch=True, workers=4):
                             header=mismatch_header(header, seed)))
         for seed in seeds["residue"]:
             jobs += residue_jobs(folder, header_path, vdd, RESIDUE_SEED_GROUPS, f"_seed{seed}",
-                                 own_header=mismatch_header(header, seed))
+                                 own_header=mismatch_header(header, seed), load="caps", start="settle")
+        jobs += residue_jobs(folder, header_path, vdd, RESIDUE_SEED_GROUPS, "_caps", load="caps", settle="settle")
 
     results = run_jobs(folder, jobs, workers)
 
@@ -947,8 +968,8 @@ def measure(folder, mismatch=True, workers=4):
         params["flash_segment_sigma"] = segment_sigma([[figures[f"flash_{k}"] for k in range(TAPS + 1)] for figures in sets],
                                                       params["flash_taps_v"])
 
-        # deviations from the nominal run, each offset against its own run's taps
-        reference = residue_of(results, "", RESIDUE_GROUPS)
+        # deviations from the nominal run with the same load, each offset against its own run's taps
+        reference = residue_of(results, "_caps", RESIDUE_SEED_GROUPS)
         gains, offsets_v = [], []
         for seed in seeds["residue"]:
             sample = residue_of(results, f"_seed{seed}", RESIDUE_SEED_GROUPS)

@@ -64,25 +64,27 @@ def collect(folder, returncode, warmup, conversions):
     return vin, ideal, code, 1e3 * float(found[1]), float(elapsed[0]) if elapsed else float("nan")
 
 
-def run_slices(run_folder, period, slices, conversions, warmup):
-    """Run every slice side by side; (inputs, ideal codes, output codes, power in mW, longest
-    elapsed seconds) of the whole ramp, or MeasureError naming the slices that failed."""
+def write_decks(run_folder, period, slices, conversions, warmup):
+    """Each slice's folder with its deck, in ramp order."""
     ramp = points(slices * conversions)
-    jobs = []
+    folders = []
     for index in range(slices):
         folder = run_folder / f"slice{index}"
         folder.mkdir(parents=True, exist_ok=True)
         part = ramp[index * conversions:(index + 1) * conversions]
         slice_deck(folder, period, warmup, part[0], part[-1], conversions)
-        log = open(folder / "run.log", "w")
-        jobs.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+        folders.append(folder)
+    return folders
 
+
+def gather(finished, warmup, conversions):
+    """(inputs, ideal codes, output codes, power in mW, longest elapsed seconds) of the whole ramp
+    from (slice folder, ngspice exit code) pairs in ramp order, or MeasureError naming the slices
+    that failed."""
     failed, results, power, seconds = [], [], [], []
-    for folder, log, job in jobs:
-        job.wait()
-        log.close()
+    for folder, returncode in finished:
         try:
-            *result, milliwatts, elapsed = collect(folder, job.returncode, warmup, conversions)
+            *result, milliwatts, elapsed = collect(folder, returncode, warmup, conversions)
         except ramp_error.MeasureError as problem:
             failed.append(f"{folder.name} ({problem})")
             continue
@@ -93,6 +95,26 @@ def run_slices(run_folder, period, slices, conversions, warmup):
         raise ramp_error.MeasureError(f"failed slices: {', '.join(failed)}")
     vin, ideal, code = (np.concatenate(column) for column in zip(*results))
     return vin, ideal, code, float(np.mean(power)), max(seconds)
+
+
+def run_decks(folders, warmup, conversions):
+    """Run the slices' decks side by side and gather the whole ramp."""
+    jobs = []
+    for folder in folders:
+        log = open(folder / "run.log", "w")
+        jobs.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+    finished = []
+    for folder, log, job in jobs:
+        job.wait()
+        log.close()
+        finished.append((folder, job.returncode))
+    return gather(finished, warmup, conversions)
+
+
+def run_slices(run_folder, period, slices, conversions, warmup):
+    """Run every slice side by side; (inputs, ideal codes, output codes, power in mW, longest
+    elapsed seconds) of the whole ramp, or MeasureError naming the slices that failed."""
+    return run_decks(write_decks(run_folder, period, slices, conversions, warmup), warmup, conversions)
 
 
 def main(argv=None):
