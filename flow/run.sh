@@ -4,7 +4,7 @@ set -euo pipefail
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 work="$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")"
 rules="$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A"
-orfs=(make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2)
+orfs=(make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$(nproc)")
 
 # ORFS FLOW
 # make only compares dates, so every run starts from an empty work folder

@@ -17,11 +17,13 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import linearity  # noqa: E402
+import model_params  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = ["rtl/adc_logic.sv", "model/adc_model.sv", "model/model_tb.sv"]
 LSB = 1.2 / 128
 SAMPLE_RATE = 10e6
+MODEL_OVERRANGE = 8         # LSB of the model bench's ramp beyond each end of the full scale
 
 # error terms that a draw can carry, for the budget runs: the corner's nominal errors, then the
 # random parts of each source
@@ -35,7 +37,12 @@ class ModelError(Exception):
 # INPUTS
 
 def ramp_samples(hits_per_code=64, overrange_codes=2):
-    """A slow ramp over the full scale and overrange_codes beyond each end, symmetric about zero."""
+    """A slow ramp over the full scale and overrange_codes beyond each end, symmetric about zero.
+
+    The self-test's tester ramp (model_codes) over-ranges by 2 LSB. The model bench's ramp takes
+    MODEL_OVERRANGE, so that a converter whose residue gain or RA offset pulls its end
+    transitions inwards by more than 2 LSB still reaches both end codes and is measured, not
+    refused."""
     span = 0.6 + overrange_codes * LSB
     count = hits_per_code * (128 + 2 * overrange_codes)
     return np.linspace(-span, span, count)
@@ -157,7 +164,8 @@ def run_draw(binary, folder, params, seed, terms=TERMS, tag="draw"):
     """(DNL, INL, SNDR, offset, missing codes) of one draw."""
     parameter_file = folder / f"{tag}{seed}.params"
     write_parameters(parameter_file, draw(params, seed, terms))
-    ramp = convert(binary, parameter_file, ramp_samples(), folder / f"{tag}{seed}_ramp_codes.txt")
+    ramp = convert(binary, parameter_file, ramp_samples(overrange_codes=MODEL_OVERRANGE),
+                   folder / f"{tag}{seed}_ramp_codes.txt")
     sine = convert(binary, parameter_file, sine_samples(), folder / f"{tag}{seed}_sine_codes.txt")
     static = linearity.histogram_linearity(ramp)
     return {"seed": seed, "dnl_lsb": static.dnl_lsb, "inl_lsb": static.inl_lsb,
@@ -166,6 +174,8 @@ def run_draw(binary, folder, params, seed, terms=TERMS, tag="draw"):
 
 
 def run_draws(binary, folder, params, seeds, terms=TERMS, tag="draw", workers=2):
+    """The draws' results in seed order, workers at once and more on the cores idle as they start."""
+    workers = max(workers, min(model_params.MAX_WORKERS, workers + model_params.idle_cores()))
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         return list(pool.map(lambda seed: run_draw(binary, folder, params, seed, terms, tag), seeds))
 
@@ -220,7 +230,6 @@ def main(argv=None):
         if arguments.params:
             params = json.loads(arguments.params.read_text())
         else:
-            import model_params
             params = model_params.measure(folder, mismatch=True, workers=workers)
         binary = compile_model(folder)
         seeds = [1000 + index for index in range(arguments.draws)]

@@ -746,6 +746,31 @@ def poly_noise_ratio(figures, temperature):
 
 # RUNS
 
+MAX_WORKERS = 8                     # runs side by side at the most, however idle the machine
+SPARE_GB = 4.0                      # memory left free when a run is added beyond those asked
+RUN_GB = 1.0                        # memory of one block run with the kit's models
+
+
+def idle_cores(loadavg="/proc/loadavg", meminfo="/proc/meminfo"):
+    """Cores that could take one more run now: the cores less the tasks runnable at this instant
+    (the fourth field of loadavg, this one included), and no more than the free memory allows
+    beyond SPARE_GB. Zero where either file can't be read."""
+    try:
+        with open(loadavg) as handle:
+            runnable = int(handle.read().split()[3].split("/")[0])
+        with open(meminfo) as handle:
+            free_gb = next(int(line.split()[1]) for line in handle if line.startswith("MemAvailable:")) / 2**20
+    except (OSError, IndexError, ValueError, StopIteration):
+        return 0
+    return max(0, min((os.cpu_count() or 1) - runnable, int((free_gb - SPARE_GB) / RUN_GB)))
+
+
+def may_start(running, workers, idle=idle_cores):
+    """True when one more run may start: below the workers asked, or up to MAX_WORKERS while a core
+    is idle. The figures do not depend on the count, only the time does."""
+    return running < workers or (running < MAX_WORKERS and idle() > 0)
+
+
 @dataclasses.dataclass
 class Job:
     name: str
@@ -757,8 +782,9 @@ class Job:
     capture: bool = False           # ends by writing its node voltages to state.ic
 
 
-def run_jobs(folder, jobs, workers):
-    """Runs jobs as one-thread ngspice processes, at most workers at once, longest first once ready.
+def run_jobs(folder, jobs, workers, idle=idle_cores):
+    """Runs jobs as one-thread ngspice processes, workers at once and more on idle cores (may_start),
+    longest first once ready.
 
     Returns {job name: (figures, seconds)}. Any failed job stops the rest and raises MeasureError."""
     pending = {job.name: job for job in jobs}
@@ -766,7 +792,8 @@ def run_jobs(folder, jobs, workers):
     while (pending or running) and not failed:
         ready = sorted((job for job in pending.values() if job.after is None or job.after in done),
                        key=lambda job: (not job.capture, -job.seconds))
-        while ready and len(running) < workers:
+        while ready and may_start(len(running), workers, idle):
+            extra = len(running) >= workers
             job = ready.pop(0)
             del pending[job.name]
             work = folder / job.name
@@ -782,6 +809,8 @@ def run_jobs(folder, jobs, workers):
                 failed.append(f"{job.name}: {problem}")
                 break
             running[job.name] = (job, process, log, time.monotonic())
+            if extra:
+                break               # one run beyond those asked a pass, so that the count of runnable tasks catches up
         if failed:
             break
         if not running:

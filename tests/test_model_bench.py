@@ -112,3 +112,18 @@ def test_model_codes_holds_to_the_missing_code_it_was_told(tmp_path):
     assert model_codes.main(["--out", str(tmp_path / "codes"), str(ideal)]) == 0
     assert model_codes.main(["--out", str(tmp_path / "codes"), "--missing", str(ideal)]) == 1
     assert model_codes.main(["--out", str(tmp_path / "codes"), str(tmp_path / "absent.params")]) == 1
+
+
+def test_end_transition_pulled_past_two_lsb_is_measured(tmp_path):
+    """A low residue gain with an RA offset of -60 mV at its output leaves code 127 short of a
+    2 LSB over-range; the model bench's wider ramp still reaches it, and the figures show the fault."""
+    binary = model_bench.compile_model(tmp_path)
+    faulty = [{"gain": 4.0 * 50 / 60, "offset_v": -0.06, "settling_error": 0.0} for _ in range(8)]
+    short = model_bench.convert(binary, None, model_bench.ramp_samples(), tmp_path / "short.txt")
+    assert short.max() == 127                                     # the ideal model reaches it
+    values = model_bench.draw(parameters(residue=faulty), 1)
+    model_bench.write_parameters(tmp_path / "faulty.params", values)
+    short = model_bench.convert(binary, tmp_path / "faulty.params", model_bench.ramp_samples(), tmp_path / "short.txt")
+    assert short.max() < 127
+    result = model_bench.run_draw(binary, tmp_path, parameters(residue=faulty), 1)
+    assert result["dnl_lsb"] > 0.99 and result["inl_lsb"] > 0.75 and result["missing_codes"] > 0

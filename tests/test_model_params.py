@@ -246,3 +246,32 @@ def test_run_jobs_fails_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(model_params.MeasureError, match="ngspice"):
         model_params.run_jobs(tmp_path / "runs", [model_params.Job("a", "1\n", ["x"], 1)], 1)
+
+
+# RUNS SIDE BY SIDE
+
+def proc_files(tmp_path, runnable, free_kb):
+    (tmp_path / "loadavg").write_text(f"7.90 6.10 4.00 {runnable}/611 12345\n")
+    (tmp_path / "meminfo").write_text(f"MemTotal:       24000000 kB\nMemAvailable:   {free_kb} kB\n")
+    return str(tmp_path / "loadavg"), str(tmp_path / "meminfo")
+
+
+def test_idle_cores_from_runnable_tasks_and_memory(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_params.os, "cpu_count", lambda: 8)
+    assert model_params.idle_cores(*proc_files(tmp_path, 3, 20 * 2**20)) == 5
+    assert model_params.idle_cores(*proc_files(tmp_path, 11, 20 * 2**20)) == 0      # oversubscribed
+    assert model_params.idle_cores(*proc_files(tmp_path, 1, int(6.5 * 2**20))) == 2  # memory binds
+    assert model_params.idle_cores(*proc_files(tmp_path, 1, 3 * 2**20)) == 0
+
+
+def test_idle_cores_unreadable_is_zero(tmp_path):
+    (tmp_path / "loadavg").write_text("garbled\n")
+    assert model_params.idle_cores(str(tmp_path / "loadavg"), str(tmp_path / "missing")) == 0
+    assert model_params.idle_cores(str(tmp_path / "missing"), str(tmp_path / "missing")) == 0
+
+
+def test_may_start_keeps_the_asked_and_caps_the_extra():
+    busy, quiet = (lambda: 0), (lambda: 3)
+    assert model_params.may_start(1, 2, busy) and not model_params.may_start(2, 2, busy)
+    assert model_params.may_start(2, 2, quiet) and model_params.may_start(7, 2, quiet)
+    assert not model_params.may_start(model_params.MAX_WORKERS, 2, quiet)
