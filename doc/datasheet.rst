@@ -6,12 +6,12 @@ at 1.8 V. Eight switched-capacitor subtractors sample the input and their own su
 at the sampling instant, while the coarse flash decides, so the residue amplifier only waits for
 the select switch and gets 48 ns of the 100 ns period to settle.
 
-Every figure below comes from ``.ci/run`` on a clean clone at commit a3b7561, which ran
-``signoff run`` on ``signoff/adc.toml`` and ``signoff/residue_path.toml`` (the run at 27d77d6 gave
-the same figures), unless it names another run. The residue path is its Magic extraction (capacitance only) in every bench that holds it, and
+Every figure below comes from ``.ci/run`` on a clean clone at commit 4862347, which ran
+``signoff run`` on ``signoff/adc.toml`` and ``signoff/residue_path.toml`` (both ``SIGNOFF PASS``),
+unless it names another run. The residue path is its Magic extraction (capacitance only) in every bench that holds it, and
 the rest of the converter is the schematic with junction areas and estimated wire loads. Model
 figures come from the real-number model with parameters from those benches' block runs at the
-same corner. Figures in bold miss their limit and are listed in ``signoff/pending``.
+same corner. Every row is met.
 
 Performance
 -----------
@@ -39,9 +39,9 @@ Performance
      - schematic, extracted residue path
    * - worst transition shift seen on the ramp
      - none
+     - 0.10 LSB
+     - 0.085 LSB
      - 0.21 LSB
-     - 0.33 LSB
-     - 0.50 LSB
      - schematic, extracted residue path
    * - total power at 10 MS/s
      - at most 8 mW
@@ -52,14 +52,14 @@ Performance
    * - conversions after reset to valid codes
      - at most 10
      - 2
-     - 3
+     - 2
      - 2
      - schematic, extracted residue path
    * - residue error 40 ns after select
      - at most 10 mV
-     - 4.94 mV
-     - 4.27 mV
-     - 8.27 mV
+     - 4.90 mV
+     - 4.24 mV
+     - 8.29 mV
      - extracted residue path
    * - RA differential phase margin
      - at least 60 deg
@@ -87,21 +87,21 @@ Performance
      - schematic
    * - DNL, worst of 30 mismatch draws
      - at most 0.5 LSB
-     - 0.326 LSB
-     - **0.608 LSB**
-     - 0.498 LSB
+     - 0.328 LSB
+     - 0.313 LSB
+     - 0.359 LSB
      - model
    * - INL, worst of 30 mismatch draws
      - at most 0.75 LSB
-     - 0.294 LSB
-     - 0.576 LSB
-     - 0.368 LSB
+     - 0.319 LSB
+     - 0.438 LSB
+     - 0.328 LSB
      - model
    * - SNDR, full-scale 3.0 MHz sine, worst of 30 draws
      - at least 40 dB
-     - 40.40 dB
-     - **38.97 dB**
-     - 40.12 dB
+     - 41.31 dB
+     - 40.14 dB
+     - 41.01 dB
      - model
    * - model against transistors on the typical ramp
      - at most 1 LSB
@@ -223,8 +223,10 @@ Blocks
    * - ladder
      - 32 res_high_po
      - 1
-     - 4 x 4 um segments of 425 ohm between VREFN and VREFP, taps for the subtractors; the four
-       segments outside T2..T30 are 4 x 3.675 um, so the subtractor taps span 0.9 % more
+     - segments of about 425 ohm (4 um wide) between VREFN and VREFP, taps for the subtractors;
+       the four outside T2..T30 are 3.525 um long, and the inner ones lengthen from 3.995 to
+       4.09 um towards the middle, so that each subtractor's tap pair carries its residue offset
+       (design notes, "Model and error budget")
    * - flash_ladder
      - 32 res_high_po
      - 1
@@ -295,8 +297,11 @@ the corner that signoff sets (``scripts/model_params.py``): an operating point o
 extracted residue path on its real phases with the fine flash as load (two inputs in each of the
 eight ranges, from a settled state), the comparator's offset search and three ``.noise`` runs.
 The sigmas come from fixed-seed mismatch runs of the same blocks: 20 of the ladders, 8 of the
-comparator (pairs 1, 16 and 31) and 3 of the residue path (ranges 0, 2, 5 and 7). The model then
-converts a slow ramp of 64 hits a code and a coherent 3.0 MHz sine (1,229 cycles in 4,096
+comparator (pairs 1, 16 and 31) and 3 of the residue path (ranges 0, 2, 5 and 7). The residue
+path's mismatch runs load the RA with the fine flash's input capacitance (340 fF a side) instead
+of its 31 comparators, and are taken against a nominal run with the same load. The model then
+converts a slow ramp of 64 hits a code that over-ranges both ends by 8 LSB and a coherent 3.0 MHz
+sine (1,229 cycles in 4,096
 samples at 10 MS/s, amplitude 600 mV less half an LSB) in each of 30 fixed-seed draws.
 ``scripts/linearity.py`` measures DNL and INL by code density (end-point INL) and SNDR from the
 sine, and the bench prints the worst of the draws. ``make model`` runs it at tt and leaves its code
@@ -316,19 +321,19 @@ files in ``build/model``.
      - 3.950 to 3.959
      - 
    * - residue offset at the RA output, range 0 / 3 / 4 / 7
-     - -11.7 / -3.0 / +6.0 / +18.0
-     - -15.1 / -8.1 / +8.1 / +17.4
-     - -11.3 / -2.5 / +8.1 / +21.4
+     - -11.8 / -3.0 / +6.0 / +18.1
+     - -15.0 / -8.2 / +8.1 / +17.4
+     - -11.3 / -2.5 / +8.1 / +21.5
      - mV
    * - residue still missing at the fine strobe
      - 0.18 to 0.30
      - 0.41 to 0.53
-     - 0.48 to 0.66
+     - 0.48 to 0.65
      - %
    * - ladder segment sigma, subtractor / flash ladder
      - 0.73 / 0.30
      - 0.73 / 0.30
-     - 0.73 / 0.30
+     - 0.72 / 0.30
      - %
    * - comparator offset, mean / sigma
      - -0.05 / 1.35
@@ -336,14 +341,14 @@ files in ``build/model``.
      - -0.13 / 1.61
      - mV
    * - RA offset sigma at its output, common to the ranges / per range
-     - 27.5 / 1.1
-     - 31.5 / 2.1
-     - 28.4 / 1.3
+     - 27.4 / 1.1
+     - 31.6 / 2.0
+     - 28.3 / 1.3
      - mV
    * - residue gain sigma
-     - 0.054
-     - 0.171
-     - 0.060
+     - 0.072
+     - 0.128
+     - 0.108
      - %
    * - noise: sampled (input), RA (output), comparator (input), rms
      - 0.24, 0.92, 0.56
@@ -355,8 +360,11 @@ The residue gain is 0.6 to 1.3 % under 4, from the OTA's finite gain and the sum
 parasitics, and the range offsets grow with the tap pair, because the subtractors weigh their
 reference about 0.75 % short of the input. The ladders' end segments take both out to first order:
 the subtractor taps T2..T30 span 0.9 % more than 28 segments, and the fine taps T1..T31 1 % less
-than 30. What is left is the step between ranges 3 and 4, where the Cr plates of a side swap between
-T14 and T18, and the RA's own offset. The noise figures are estimates from ``.noise`` and add to
+than 30. The range offsets also step between ranges 3 and 4, where the Cr plates of a side swap
+between T14 and T18: they follow the sign of the tap pair. The subtractor ladder's inner segments
+lengthen towards the middle, so that each tap pair carries the mean over the three corners of its
+subtractor's offset referred to the input, and the steps left between ranges are 0.11 LSB at most.
+What is left is the RA's own offset, common to every range. The noise figures are estimates from ``.noise`` and add to
 about 0.37 mV rms at the input at tt.
 
 Error budget
@@ -373,8 +381,9 @@ Error budget
    * - residue gain error, range offsets, incomplete settling and taps (the corner's systematic errors)
      - gain error <= 0.5 %, settling <= 0.3 %, parasitics in common mode only
      - 0.13 / 0.07
-     - gain 3.958 to 3.972, range offsets -15.1 to +17.4 mV at the RA output, settling 0.41 to 0.53 %
-     - 0.201 / 0.290
+     - gain 3.958 to 3.972, range offsets -15.0 to +17.4 mV at the RA output (carried by the taps),
+       settling 0.42 to 0.53 %
+     - 0.094 / 0.155
    * - ladder mismatch at the taps
      - segment sigma <= 1 %
      - 0.15 / 0.20
@@ -384,38 +393,39 @@ Error budget
      - sigma 2.5 mV
      - 0.21 / 0.17
      - sigma 1.85 mV
-     - 0.219 / 0.259
+     - 0.235 / 0.259
    * - residue mismatch (RA offset, Cs, Cr and Cf)
      - not budgeted
      - -
-     - offset sigma 31.5 mV common to the ranges and 2.1 mV per range at the RA output, gain sigma 0.17 %
-     - 0.267 / 0.207
+     - offset sigma 31.6 mV common to the ranges and 2.0 mV per range at the RA output, gain sigma 0.13 %
+     - 0.251 / 0.191
    * - kT/C, RA and comparator noise
      - <= 0.35 mV rms
      - 0.04 / 0.04
      - 0.33 mV rms at the input (estimate from ``.noise``)
-     - 0.078 / 0.076
+     - 0.079 / 0.083
    * - sum: systematic plus the root-sum-square of the random sources
      -
      - 0.43 / 0.40
      -
-     - 0.564 / 0.646
+     - 0.455 / 0.503
    * - the whole model, every source together
      - limit 0.5 / 0.75
      -
      -
-     - **0.608** / 0.576
+     - 0.313 / 0.438
 
 Each model figure is the worst of the same 30 fixed-seed draws with only that source switched on
-(``make budget`` on the parameters of the model bench at ss_cold from the run at 27d77d6). The plan's budget
-closes at 0.43 LSB of DNL, and the converter's does not: it reaches 0.56 LSB by the plan's sum and
-0.61 LSB on the whole model. Two terms exceed their share. The systematic part is 0.20 LSB against
-0.13, because after the end-segment sizing the range offsets still step by 16 mV at the RA output
-between ranges 3 and 4. The residue mismatch was not in the plan: it is led by the OTA's offset,
-which reaches the RA output times the noise gain of about ten. The same offset costs the SNDR,
-which is 40.3 dB with the residue mismatch alone and 43.3 to 43.9 dB with any other source alone,
-because the shifted transfer clips a full-scale sine. At tt the whole model gives 0.326 LSB of DNL
-and at ff_hot 0.498 LSB, so the budget closes there.
+(``make budget`` on the parameters of the model bench at ss_cold from the run at 4862347). The
+budget closes: the plan's sum gives 0.455 LSB of DNL against 0.5 and 0.503 LSB of INL against
+0.75, and the whole model 0.313 and 0.438 LSB. The systematic part, 0.094 LSB of DNL, is under the
+plan's 0.13 once the subtractor taps carry the range offsets; before, the 16 mV step of the range
+offsets between ranges 3 and 4 made it 0.20 LSB and the whole model missed (0.608 LSB at a3b7561).
+The comparator offset takes its planned share. The residue mismatch was not in the plan: it is led
+by the OTA's offset, which reaches the RA output times the noise gain of about ten, and it is what
+costs the SNDR: 40.3 dB with the residue mismatch alone and 43.7 to 43.9 dB with any other source
+alone, because the shifted transfer clips a full-scale sine. At tt the whole model gives 0.328 LSB
+of DNL and at ff_hot 0.359 LSB.
 
 Logic and self-test
 -------------------
@@ -455,13 +465,13 @@ propagation of that activity is likely pessimistic.
 Open items
 ----------
 
-Every row or part not met or not built is listed in ``signoff/pending``, each with its reason:
+Every row is met. Two things stay open, and the second is listed in ``signoff/pending``:
 
-- DNL at ss_cold (0.608 LSB) and SNDR at ss_cold (38.97 dB) miss, after three attempts recorded
-  there. The DNL is bound by the step of the range offsets between ranges 3 and 4 (tap-switch charge
-  that depends on the tap) and by the comparator offset, and the SNDR by the RA's offset, which
-  clips a full-scale sine in the worse draws. Auto-zeroing the OTA's offset and making the Cr tap
-  switches' charge independent of the tap are the next changes, both inside the drawn residue
-  path.
-- The typical ramp over three mismatch seeds missed 1 LSB on two seeds before the RA's offset was
-  found, and it has not been rerun.
+- The SNDR at ss_cold meets 40 dB by 0.14 dB. Its worst draw carries -1.77 LSB of converter offset
+  from the RA's offset, and sizing cannot lower that offset: a larger input pair raises the noise
+  gain as fast as it lowers its own mismatch, and the regular-Vt PMOS leaves the tail no headroom
+  at 1.62 V (design notes). An RA whose offset is cancelled (inner nodes sampled against the OTA's
+  own virtual ground) is the change that would give margin.
+- The typical ramp over three mismatch seeds (``make mismatch``) gave 1 LSB on seed 1 and 2 LSB on
+  seed 3, where 97 of the 100 codes read one off because the RA's offset shifts the whole
+  transfer; seed 2's last slice was still running after 40 minutes and is not read.

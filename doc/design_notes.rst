@@ -249,11 +249,23 @@ Model and error budget
   1.14, 1.00 and 0.64 mV lower than with equal inner segments, and T30, T26, T22 and T18 as much
   higher. Each subtractor's reference then carries the mean over the three corners of its own
   residue offset referred to the input. The steps left between ranges are 0.11 LSB at most at every
-  corner. On the model bench at ss_cold, DNL fell from 0.608 to 0.314 LSB, INL from 0.576 to 0.411
-  LSB, and SNDR rose from 38.97 to 40.14 dB.
+  corner. In the sign-off run at 4862347 the model at ss_cold gave 0.313 LSB of DNL (0.608 at
+  a3b7561), 0.438 LSB of INL (0.576) and 40.14 dB of SNDR (38.97), and the worst DNL of the three
+  corners is 0.359 LSB, at ff_hot. The typical transistor ramp shows it too: 6 of its 100 codes one
+  off instead of 15, and its worst transition shift 0.10 LSB instead of 0.21.
 - **Model draws with independent range offsets.** The first model run drew each range's offset
   with the pooled 27.5 mV sigma, as if every subtractor had its own RA, and gave 1.17 LSB of DNL
   at tt. The draws now take one common RA offset and the 1.1 mV range part apart.
 - **Segment sigma with sized end segments.** Once the end segments differed, the model's ladder
   sigma came out at 2.2 % instead of 0.72 %, because each run was taken against its mean drop.
   Each segment is now taken against its own nominal drop.
+- **Planted Cf fault refused at ss_cold.** With Cf at 60 fF the residue gain falls to 3.3, and in
+  draws with a negative RA offset code 127 was never reached on the model's ramp, which went 2 LSB
+  past each end of the full scale. The code-density measurement refuses such a ramp, the model
+  bench exited with an error, and signoff counts a crash as no catch. The model bench's ramp now
+  goes 8 LSB past each end, so the faulty converter is measured (INL 2.55 LSB at ss_cold) and the
+  good one's figures move by the new sampling phase only (INL at ss_cold 0.403 to 0.438 LSB). The
+  self-test's tester ramp keeps its 2 LSB.
+- **The flow on one thread.** ``flow/run.sh`` gave the flow ``NUM_CORES=$(nproc)``, but signoff
+  sets ``OMP_NUM_THREADS=1`` for its ngspice runs and ``nproc`` follows it, so the flow ran on one
+  thread for 21 minutes at the end of the sign-off. It now asks ``getconf _NPROCESSORS_ONLN``.

@@ -148,8 +148,8 @@ the corners and the layout.
        corner.
      - The ladders' end segments are sized apart: the subtractor taps T2..T30 span 0.9 % more and
        the fine thresholds 1 % less. The model's DNL at tt fell from 0.59 to 0.33 LSB, and the
-       typical ramp's worst transition shift from 0.62 to 0.21 LSB. ss_cold still misses
-       (0.608 LSB), and the step between ranges 3 and 4 stays open.
+       typical ramp's worst transition shift from 0.62 to 0.21 LSB. ss_cold still missed
+       (0.608 LSB), with the step between ranges 3 and 4 left (R15).
      - ``model`` at every corner, ``ramp`` and ``agreement``.
    * - R13
      - The comparator's offset sigma at ss_cold was 5.59 mV over 10 samples, above the 5 mV of the
@@ -168,3 +168,30 @@ the corners and the layout.
        are each one gate of two registers. Slow setup slack is +0.06 ns, and D now changes
        87.5 ns after the sampling instant, inside the 1.25-period read of the transistor benches.
      - ``flow``, ``logic``, and every transistor bench with the logic in d_cosim.
+   * - R15
+     - At ss_cold the range offsets were flat at -15 mV in ranges 0 to 2 and +17 mV in ranges 5 to
+       7 at the RA output, with a 16 mV step between ranges 3 and 4, where the Cr plates of a side
+       swap between T14 and T18: an offset that follows the sign of the tap pair.
+     - The model's DNL at ss_cold was 0.608 LSB and its SNDR 38.97 dB, both missing.
+     - The subtractor ladder's segments lengthen towards the middle, so that each tap pair carries
+       the mean over the three corners of its subtractor's residue offset referred to the input
+       (T2, T6, T10 and T14 1.07, 1.14, 1.00 and 0.64 mV lower, their twins as much higher). The
+       steps left between ranges are 0.11 LSB at most at every corner.
+     - ``model`` at every corner (DNL, INL, SNDR), ``ramp`` and ``agreement``.
+   * - R16
+     - CI took 55 minutes against the 45 aimed at. The agreement bench simulated the typical ramp
+       a second time, byte for byte the ramp bench's, and the model bench's residue mismatch runs
+       drove the 31 fine comparators, which take 85 % of a residue run's time.
+     - Misses the sign-off's 45-minute aim.
+     - The agreement bench reads the ramp bench's tt slices when they are the same decks of the
+       same run, and simulates them itself otherwise. The residue mismatch runs load the RA with
+       the fine flash's input capacitance (342 fF a side from ``.ac`` at ss_cold) and are taken
+       against a nominal run with the same load; their settling starts from the nominal run's
+       settled state. The nominal parameters still come from runs with the whole fine flash. At
+       ss_cold the common RA offset sigma moved from 31.48 to 31.56 mV, the range offset sigma
+       from 2.16 to 1.96 mV and the gain sigma from 0.17 % to 0.13 %, and the block runs took
+       26 % less time. The model's block runs and draws also take the cores that no runnable
+       task holds (``/proc/loadavg``), up to eight, and the logic's flow runs on every core: it
+       starts last, with the flow rows, and had been the run's tail at two cores (14.8 minutes;
+       6.4 minutes alone on eight cores, with the same slacks to the picosecond).
+     - ``.ci/run`` prints the time of every long bench and of the whole run.

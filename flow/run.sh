@@ -4,7 +4,9 @@ set -euo pipefail
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 work="$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")"
 rules="$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A"
-orfs=(make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$(nproc)")
+# Every core: signoff starts the flow last, with the flow rows, when the machine is nearly idle.
+# getconf, since signoff sets OMP_NUM_THREADS=1 for its one-thread ngspice runs and nproc follows it.
+orfs=(make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$(getconf _NPROCESSORS_ONLN)")
 
 # ORFS FLOW
 # make only compares dates, so every run starts from an empty work folder

@@ -24,11 +24,11 @@ CLK (4 x fs) -> clock buffer -> logic -> phase driver        IBIAS -> bias -> OT
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of this repository at commit a3b7561 (ngspice 45,
+The figures come from `.ci/run` on a clean clone of this repository at commit 4862347 (ngspice 45,
 gear integration, 2026-12-21), which ran `signoff run` on `signoff/adc.toml` and
-`signoff/residue_path.toml` in 55 minutes on 8 cores and was green: `SIGNOFF OPEN` for the
-converter, with only the pending rows failing and all three planted faults caught, and
-`SIGNOFF PASS` for the residue path. The run before it, at 27d77d6, gave the same figures. The residue path is simulated as its
+`signoff/residue_path.toml` on 8 cores and was green: `SIGNOFF PASS` for the converter, with
+every row met and all three planted faults caught, and `SIGNOFF PASS` for the residue path. The
+residue path is simulated as its
 Magic extraction (capacitance only) in every bench that holds it: ramp, ramp15, startup, settling,
 model and agreement. The rest of the converter is the schematic with junction areas and estimated
 wire loads, and the loop bench holds the residue amplifier's schematic cells. The model rows come
@@ -40,14 +40,14 @@ flow rows from the RTL in Icarus and the kit's stock OpenROAD flow.
 | ramp_typical, ramp_corners: ramp code error, 10 MS/s | <= 1 LSB | 1 LSB | 1 LSB | 1 LSB | schematic, extracted residue path |
 | ramp_15msps: ramp code error, 15 MS/s (stretch) | <= 1 LSB | 1 LSB | - | - | schematic, extracted residue path |
 | power: total power at 10 MS/s | <= 8 mW | 2.380 mW | - | - | schematic, extracted residue path |
-| startup: conversions after reset to valid codes | <= 10 | 2 | 3 | 2 | schematic, extracted residue path |
-| settling, settling_extracted: residue error 40 ns after select | <= 10 mV | 4.94 mV | 4.27 mV | 8.27 mV | extracted residue path |
+| startup: conversions after reset to valid codes | <= 10 | 2 | 2 | 2 | schematic, extracted residue path |
+| settling, settling_extracted: residue error 40 ns after select | <= 10 mV | 4.90 mV | 4.24 mV | 8.29 mV | extracted residue path |
 | phase_margin: RA differential phase margin | >= 60 deg | 96.50 deg | 117.07 deg | 92.27 deg | schematic |
 | cm_phase_margin: RA common-mode phase margin | >= 60 deg | 68.64 deg | 71.82 deg | 68.82 deg | schematic |
 | fine_offset_sigma: fine comparator offset sigma, 30 samples | <= 5 mV | 1.36 mV | - | - | schematic |
-| model_dnl: worst DNL over 30 mismatch draws | <= 0.5 LSB | 0.326 LSB | **0.608 LSB** | 0.498 LSB | model |
-| model_inl: worst INL over 30 mismatch draws | <= 0.75 LSB | 0.294 LSB | 0.576 LSB | 0.368 LSB | model |
-| model_sndr: worst SNDR, full-scale 3.0 MHz sine | >= 40 dB | 40.40 dB | **38.97 dB** | 40.12 dB | model |
+| model_dnl: worst DNL over 30 mismatch draws | <= 0.5 LSB | 0.328 LSB | 0.313 LSB | 0.359 LSB | model |
+| model_inl: worst INL over 30 mismatch draws | <= 0.75 LSB | 0.319 LSB | 0.438 LSB | 0.328 LSB | model |
+| model_sndr: worst SNDR, full-scale 3.0 MHz sine | >= 40 dB | 41.31 dB | 40.14 dB | 41.01 dB | model |
 | model_agreement: model against transistors on the typical ramp | <= 1 LSB | 1 LSB | - | - | model, schematic with extracted residue path |
 | logic_bench: logic testbench mismatches | 0 | 0 | - | - | RTL in Icarus |
 | logic_reset: unknown outputs after reset | 0 | 0 | - | - | RTL in Icarus |
@@ -55,20 +55,25 @@ flow rows from the RTL in Icarus and the kit's stock OpenROAD flow.
 | flow_setup_slow, flow_hold_slow: slack at ss 1.60 V -40 C, 5 % derate | >= 0 ns | 0.060, 0.466 ns | - | - | stock OpenROAD flow |
 | flow_setup_fast, flow_hold_fast: slack at ff 1.95 V -40 C, 5 % derate | >= 0 ns | 1.633, 0.098 ns | - | - | stock OpenROAD flow |
 
-Figures in bold miss their limit. Both rows are in `signoff/pending` with the three attempts made
-on them, and the datasheet's error budget shows where the margin goes.
+Every row is met. The thinnest margin is the SNDR at ss_cold, 0.14 dB: its worst draw carries
+-1.77 LSB of converter offset from the RA's own offset, and the full-scale sine clips (an ideal
+quantizer with that offset gives 40.55 dB). The datasheet's error budget shows where the margin
+goes. `signoff/pending` holds one item beside the rows: the typical ramp over three mismatch
+seeds (`make mismatch`), which the same offset moves.
 
 Beside the rows:
 
-- The worst transition shift that the ramp's codes prove (`transition_shift_lsb`) is 0.21 LSB at tt,
-  0.33 LSB at ss_cold and 0.50 LSB at ff_hot, and 0.53 LSB at 15 MS/s. 15 of the 100 tt codes are
-  one code off (27 at ss_cold, 21 at ff_hot). Before the ladders' end segments were sized apart
-  (the previous sign-off, commit 71144cc) the shifts were 0.62, 0.64 and 0.91 LSB and 37 tt codes
-  were off.
+- The worst transition shift that the ramp's codes prove (`transition_shift_lsb`) is 0.10 LSB at tt,
+  0.085 LSB at ss_cold and 0.21 LSB at ff_hot, and 0.32 LSB at 15 MS/s. 6 of the 100 tt codes are
+  one code off (6 at ss_cold, 11 at ff_hot, 18 at 15 MS/s). Before the subtractor taps were
+  placed against the residue offsets (the sign-off at a3b7561) the shifts were 0.21, 0.33 and
+  0.50 LSB with 15, 27 and 21 codes off, and before the ladders' end segments were sized apart
+  (commit 71144cc) 0.62, 0.64 and 0.91 LSB with 37 tt codes off.
 - The extracted residue path carries a residue error of -0.40 and +0.50 LSB in ranges 0 and 7 at
-  tt in the settling bench. The model's block runs show the same pattern in every range: offsets
-  that grow with the tap pair and step where the Cr plates swap taps (`doc/design_notes.rst`,
-  "Model and error budget").
+  tt in the settling bench, against the ideal taps. The model's block runs show the same pattern
+  in every range: offsets that grow with the tap pair and step where the Cr plates swap taps. The
+  subtractor ladder places its taps against them (`doc/design_notes.rst`, "Model and error
+  budget").
 - The OTA's DC gain is 66.6, 67.4 and 64.5 dB (design target 66 dB).
 - The bootstrap's largest gate-source voltage stays under its oxide limit at every corner
   (`make bootstrap`): 1.694 V at tt against 1.80 V, 1.538 V against 1.62 V at ss_cold, and
@@ -78,7 +83,7 @@ Beside the rows:
 
 ![ramp at tt](doc/plots/ramp_tt.png)
 
-The plots here and in the datasheet are made by `make plots` from the run at 27d77d6
+The plots here and in the datasheet are made by `make plots` from the run at 4862347
 (`scripts/plot_ramp.py` and `scripts/plot_datasheet.py` on `build/signoff/adc/spec`).
 
 ### Real-number model
@@ -89,17 +94,19 @@ residue as its gain times the input less its tap pair, plus its offset, less the
 settled at the fine strobe. The bench `model` measures every parameter at its corner with block
 simulations (`scripts/model_params.py`), and the sigmas with the blocks' own fixed-seed mismatch
 runs, then converts a slow ramp and a 3.0 MHz sine in 30 fixed-seed draws in Icarus. DNL, INL and
-SNDR are measured by `scripts/linearity.py`. The bench `agreement` runs the typical ramp's slices
-again and converts the same 100 sampled inputs with the model at its tt parameters: 6 codes differ,
-each by 1 LSB. `make model` runs the model at tt and leaves its code files in `build/model`, and
+SNDR are measured by `scripts/linearity.py`. The bench `agreement` takes the typical ramp's slices
+(read from the ramp bench when it ran the same decks in the same run, else simulated) and converts
+the same 100 sampled inputs with the model at its tt parameters: 6 codes differ, each by 1 LSB. `make model` runs the model at tt and leaves its code files in `build/model`, and
 `make budget` runs each error source alone on those parameters.
 
 ![model DNL and INL](doc/plots/model_dnl_inl.png)
 
-At ss_cold the worst DNL sits at the middle boundary (codes 63 and 64), where the two Cr plates of a
-subtractor side swap between taps 14 and 18 and the residue offset steps by 16 mV at the RA output.
-The SNDR misses because the RA's own offset, common to every range (31 mV sigma at its output,
-0.84 LSB at the input), shifts the whole transfer and the full-scale sine clips in the worse draws.
+The worst DNL of all corners and draws is -0.36 LSB at code 112, the boundary of ranges 6 and 7 at
+ff_hot, where a fine comparator offset and the range offsets of one draw add. The step of the
+residue offsets between ranges 3 and 4 (16 mV at the RA output at ss_cold), which set the worst
+DNL before, is taken out by the subtractor ladder's taps. The SNDR's margin goes to the RA's own
+offset, common to every range (31.6 mV sigma at its output at ss_cold, 0.84 LSB at the input),
+which shifts the whole transfer so that the full-scale sine clips in the worse draws.
 
 ### Self-test and logic flow
 
@@ -159,23 +166,26 @@ sf crossing was not rerun).
 
 A ramp conversion takes about 600 time points of 4.1 Newton iterations each, three quarters of the
 time in the device equations. Each ramp slice holds 25 recorded conversions after 2 warm-up
-conversions. In the run above, with the machine shared by every bench, each long bench took this
-much wall time (ngspice's own count, or the bench's for the model):
+conversions. In the run at 4862347, with the machine shared by every bench, each long bench took
+this much wall time (ngspice's own count, or the bench's for the model):
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ramp (longest of 4 slices) | 1,564 s | 1,538 s | 1,511 s |
-| ramp15 (longest of 4 slices) | 1,548 s | - | - |
-| startup (one run) | 1,070 s | 1,033 s | 1,383 s |
-| agreement (longest of 4 slices, then its block runs) | 962 s | - | - |
-| model (block runs and 30 draws, at 27d77d6 with 2 workers) | 867 s | 876 s | 809 s |
-| flow (stock OpenROAD flow and three timing sessions, at 27d77d6) | about 1,100 s | - | - |
+| ramp (longest of 4 slices) | 1,691 s | 1,658 s | 1,637 s |
+| ramp15 (longest of 4 slices) | 1,666 s | - | - |
+| startup (one run) | 1,145 s | 1,058 s | 1,434 s |
+| agreement | slices read from the ramp bench | - | - |
+| model (block runs and 30 draws) | 325 s | 339 s | 324 s |
+| flow (stock OpenROAD flow and three timing sessions, one thread) | 1,273 s | - | - |
 
-The whole of `.ci/run` took 3,303 s (55 minutes) at a3b7561, against the 45 minutes aimed at. The typical
-ramp runs twice, once in the ramp bench and once in the agreement bench, because benches share no
-results, and the converter's run holds seven jobs at a time so that its ngspice runs stay inside
-the machine's 24 GB. The agreement and model benches therefore start only once the start-up runs
-have ended, and the planted Cf fault runs the model bench again at every corner after the rows.
+signoff starts the benches in the order of the rows, seven at a time for the converter, so the
+whole-converter runs share the first 28 minutes and the flow, whose rows come last, starts after
+them. That run took 3,409 s (57 minutes), 21 of them in the flow on one thread: signoff sets
+OMP_NUM_THREADS=1, which `nproc` follows, so `flow/run.sh` now asks `getconf` for the cores
+(6.4 minutes alone on eight, with the same slacks). The run before it, at a3b7561, took 3,303 s;
+since then the agreement bench reads the ramp bench's typical slices instead of simulating them
+again, the model's residue mismatch runs load the RA with the fine flash's input capacitance, and
+the model's runs take the cores left idle, which brought the planted faults from 503 to 299 s.
 ## Set-up on a fresh machine
 
 The typical-corner ramp of the whole converter (four slices of about 15 minutes of one core each):
