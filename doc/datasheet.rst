@@ -7,8 +7,8 @@ at the sampling instant, while the coarse flash decides, so the residue amplifie
 the select switch and gets 48 ns of the 100 ns period to settle.
 
 Every figure below comes from ``.ci/run`` on a clean clone at commit 4862347, which ran
-``signoff run`` on ``signoff/adc.toml`` and ``signoff/residue_path.toml`` (both ``SIGNOFF PASS``),
-unless it names another run. The residue path is its Magic extraction (capacitance only) in every bench that holds it, and
+``signoff run`` on ``signoff/adc.toml`` and ``signoff/residue_path.toml`` (both ``SIGNOFF PASS``;
+the final run, at 79c7b27, gave the same figures), unless it names another run. The residue path is its Magic extraction (capacitance only) in every bench that holds it, and
 the rest of the converter is the schematic with junction areas and estimated wire loads. Model
 figures come from the real-number model with parameters from those benches' block runs at the
 same corner. Every row is met.

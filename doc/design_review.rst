@@ -194,4 +194,5 @@ the corners and the layout.
        task holds (``/proc/loadavg``), up to eight, and the logic's flow runs on every core: it
        starts last, with the flow rows, and had been the run's tail at two cores (14.8 minutes;
        6.4 minutes alone on eight cores, with the same slacks to the picosecond).
-     - ``.ci/run`` prints the time of every long bench and of the whole run.
+     - ``.ci/run`` prints the time of every long bench and of the whole run: 38 minutes at
+       79c7b27, with the same figures as before.

@@ -26,14 +26,15 @@ CLK (4 x fs) -> clock buffer -> logic -> phase driver        IBIAS -> bias -> OT
 
 The figures come from `.ci/run` on a clean clone of this repository at commit 4862347 (ngspice 45,
 gear integration, 2026-12-21), which ran `signoff run` on `signoff/adc.toml` and
-`signoff/residue_path.toml` on 8 cores and was green: `SIGNOFF PASS` for the converter, with
-every row met and all three planted faults caught, and `SIGNOFF PASS` for the residue path. The
-residue path is simulated as its
-Magic extraction (capacitance only) in every bench that holds it: ramp, ramp15, startup, settling,
-model and agreement. The rest of the converter is the schematic with junction areas and estimated
-wire loads, and the loop bench holds the residue amplifier's schematic cells. The model rows come
-from the real-number model with parameters from block runs at the same corner, and the logic and
-flow rows from the RTL in Icarus and the kit's stock OpenROAD flow.
+`signoff/residue_path.toml` on 8 cores and was green: `SIGNOFF PASS` for the converter, with every
+row met and all three planted faults caught, and `SIGNOFF PASS` for the residue path. The figures of
+the final run, at 79c7b27, which runs the flow on every core, are the same, and it took 38 minutes.
+The residue path is simulated as its Magic extraction (capacitance only) in every bench that holds
+it: ramp, ramp15, startup, settling, model and agreement. The rest of the converter is the schematic
+with junction areas and estimated wire loads, and the loop bench holds the residue amplifier's
+schematic cells. The model rows come from the real-number model with parameters from block runs at
+the same corner, and the logic and flow rows from the RTL in Icarus and the kit's stock OpenROAD
+flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -166,26 +167,27 @@ sf crossing was not rerun).
 
 A ramp conversion takes about 600 time points of 4.1 Newton iterations each, three quarters of the
 time in the device equations. Each ramp slice holds 25 recorded conversions after 2 warm-up
-conversions. In the run at 4862347, with the machine shared by every bench, each long bench took
-this much wall time (ngspice's own count, or the bench's for the model):
+conversions. In the final run, at 79c7b27, with the machine shared by every bench, each long bench
+took this much wall time (ngspice's own count, or the bench's):
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ramp (longest of 4 slices) | 1,691 s | 1,658 s | 1,637 s |
-| ramp15 (longest of 4 slices) | 1,666 s | - | - |
-| startup (one run) | 1,145 s | 1,058 s | 1,434 s |
-| agreement | slices read from the ramp bench | - | - |
-| model (block runs and 30 draws) | 325 s | 339 s | 324 s |
-| flow (stock OpenROAD flow and three timing sessions, one thread) | 1,273 s | - | - |
+| ramp (longest of 4 slices) | 1,315 s | 1,288 s | 1,268 s |
+| ramp15 (longest of 4 slices) | 1,309 s | - | - |
+| startup (one run) | 867 s | 843 s | 1,156 s |
+| agreement (its block runs; the slices read from the ramp bench) | 341 s | - | - |
+| model (block runs and 30 draws) | 403 s | 406 s | 397 s |
+| flow (stock OpenROAD flow on 8 threads and three timing sessions) | 566 s | - | - |
 
-signoff starts the benches in the order of the rows, seven at a time for the converter, so the
-whole-converter runs share the first 28 minutes and the flow, whose rows come last, starts after
-them. That run took 3,409 s (57 minutes), 21 of them in the flow on one thread: signoff sets
-OMP_NUM_THREADS=1, which `nproc` follows, so `flow/run.sh` now asks `getconf` for the cores
-(6.4 minutes alone on eight, with the same slacks). The run before it, at a3b7561, took 3,303 s;
-since then the agreement bench reads the ramp bench's typical slices instead of simulating them
-again, the model's residue mismatch runs load the RA with the fine flash's input capacitance, and
-the model's runs take the cores left idle, which brought the planted faults from 503 to 299 s.
+The whole of `.ci/run` took 2,258 s (38 minutes): 32 minutes of rows, then 4 minutes of planted
+faults. signoff starts the benches in the order of the rows, seven at a time for the converter, so
+the whole-converter runs share the first 22 minutes, and the model, agreement and flow, whose rows
+come last, start after them. The run at 4862347 had the same figures and took 3,409 s, 21 minutes
+of it in the flow on one thread: signoff sets OMP_NUM_THREADS=1, which `nproc` follows, so
+`flow/run.sh` now asks `getconf` for the cores. The sign-off at a3b7561 took 3,303 s. Since then
+the agreement bench reads the ramp bench's typical slices instead of simulating them again, the
+model's residue mismatch runs load the RA with the fine flash's input capacitance, and the model's
+runs take the cores left idle, which brought the planted faults from 503 to 258 s.
 ## Set-up on a fresh machine
 
 The typical-corner ramp of the whole converter (four slices of about 15 minutes of one core each):
