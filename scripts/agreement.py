@@ -66,15 +66,20 @@ def same_deck(ours, theirs):
     return mine is not None and mine == deck_parts(theirs)
 
 
-def finished(folder, polls=POLLS, seconds=POLL_SECONDS):
-    """True once the slice in folder has a complete ngspice log, checked at most polls times."""
-    log = folder / "run.log"
+def wait_for(test, polls, seconds):
+    """True once test() holds, asked at most polls times, seconds apart."""
     for poll in range(polls):
-        if log.exists() and FINISHED.search(log.read_text(errors="replace")):
+        if test():
             return True
         if poll < polls - 1:
             time.sleep(seconds)
     return False
+
+
+def finished(folder, polls=POLLS, seconds=POLL_SECONDS):
+    """True once the slice in folder has a complete ngspice log, checked at most polls times."""
+    log = folder / "run.log"
+    return wait_for(lambda: log.exists() and bool(FINISHED.search(log.read_text(errors="replace"))), polls, seconds)
 
 
 def ramp_bench_folders(folder, count, polls=POLLS, seconds=POLL_SECONDS):
@@ -87,12 +92,9 @@ def ramp_bench_folders(folder, count, polls=POLLS, seconds=POLL_SECONDS):
     if not bench.is_dir():
         return None
     slices = [bench / f"slice{index}" for index in range(count)]
-    for poll in range(polls):
-        if all((path / "run.sp").exists() and (path / "adc.spice").exists() for path in slices):
-            return slices
-        if poll < polls - 1:
-            time.sleep(seconds)
-    return None
+    written = wait_for(lambda: all((path / "run.sp").exists() and (path / "adc.spice").exists() for path in slices),
+                       polls, seconds)
+    return slices if written else None
 
 
 def transistor_ramp(folder, period, count, conversions, warmup, polls=POLLS, seconds=POLL_SECONDS):

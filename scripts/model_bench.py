@@ -196,10 +196,8 @@ def simulation_workers(asked, memory_per_run_gb=1.0, corners=3, spare_gb=4.0):
     its three corners at once and beside the whole-converter runs. The figures do not depend on the
     count, only the time does.
     """
-    try:
-        with open("/proc/meminfo") as handle:
-            free_gb = next(int(line.split()[1]) for line in handle if line.startswith("MemAvailable:")) / 2**20
-    except (OSError, StopIteration, ValueError):
+    free_gb = model_params.free_memory_gb()
+    if free_gb is None:
         return asked
     return 2 * asked if free_gb >= corners * 2 * asked * memory_per_run_gb + spare_gb else asked
 

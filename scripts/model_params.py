@@ -751,16 +751,26 @@ SPARE_GB = 4.0                      # memory left free when a run is added beyon
 RUN_GB = 1.0                        # memory of one block run with the kit's models
 
 
+def free_memory_gb(meminfo="/proc/meminfo"):
+    """MemAvailable in GB, or None where it can't be read."""
+    try:
+        with open(meminfo) as handle:
+            return next(int(line.split()[1]) for line in handle if line.startswith("MemAvailable:")) / 2**20
+    except (OSError, IndexError, ValueError, StopIteration):
+        return None
+
+
 def idle_cores(loadavg="/proc/loadavg", meminfo="/proc/meminfo"):
     """Cores that could take one more run now: the cores less the tasks runnable at this instant
     (the fourth field of loadavg, this one included), and no more than the free memory allows
     beyond SPARE_GB. Zero where either file can't be read."""
+    free_gb = free_memory_gb(meminfo)
     try:
         with open(loadavg) as handle:
             runnable = int(handle.read().split()[3].split("/")[0])
-        with open(meminfo) as handle:
-            free_gb = next(int(line.split()[1]) for line in handle if line.startswith("MemAvailable:")) / 2**20
-    except (OSError, IndexError, ValueError, StopIteration):
+    except (OSError, IndexError, ValueError):
+        return 0
+    if free_gb is None:
         return 0
     return max(0, min((os.cpu_count() or 1) - runnable, int((free_gb - SPARE_GB) / RUN_GB)))
 
