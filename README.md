@@ -64,23 +64,25 @@ seeds (`make mismatch`), which the same offset moves.
 
 Beside the rows:
 
-- The worst transition shift that the ramp's codes prove (`transition_shift_lsb`) is 0.10 LSB at tt,
-  0.085 LSB at ss_cold and 0.21 LSB at ff_hot, and 0.32 LSB at 15 MS/s. 6 of the 100 tt codes are
-  one code off (6 at ss_cold, 11 at ff_hot, 18 at 15 MS/s). Before the subtractor taps were
-  placed against the residue offsets (the sign-off at a3b7561) the shifts were 0.21, 0.33 and
-  0.50 LSB with 15, 27 and 21 codes off, and before the ladders' end segments were sized apart
-  (commit 71144cc) 0.62, 0.64 and 0.91 LSB with 37 tt codes off.
+- The worst transition shift that the ramp's codes prove (`transition_shift_lsb`; ramp bench,
+  schematic with the extracted residue path) is 0.10 LSB at tt, 0.085 LSB at ss_cold and 0.21 LSB at
+  ff_hot, and 0.32 LSB at 15 MS/s. 6 of the 100 tt codes are one code off (6 at ss_cold, 11 at
+  ff_hot, 18 at 15 MS/s). Before the subtractor taps were placed against the residue offsets (the
+  sign-off at a3b7561) the shifts were 0.21, 0.33 and 0.50 LSB with 15, 27 and 21 codes off, and
+  before the ladders' end segments were sized apart (commit 71144cc) 0.62, 0.64 and 0.91 LSB with 37
+  tt codes off.
 - The extracted residue path carries a residue error of -0.40 and +0.50 LSB in ranges 0 and 7 at
   tt in the settling bench, against the ideal taps. The model's block runs show the same pattern
   in every range: offsets that grow with the tap pair and step where the Cr plates swap taps. The
   subtractor ladder places its taps against them (`doc/design_notes.rst`, "Model and error
   budget").
-- The OTA's DC gain is 66.6, 67.4 and 64.5 dB (design target 66 dB).
-- The bootstrap's largest gate-source voltage stays under its oxide limit at every corner
-  (`make bootstrap`): 1.694 V at tt against 1.80 V, 1.538 V against 1.62 V at ss_cold, and
-  1.840 V against 1.95 V at ff_hot.
-- The logic's own power from the flow (1.107 mW at tt, self-test gated) is not in the power
-  row, which counts what runs as transistors. Together they make 3.49 mW.
+- The OTA's DC gain is 66.6, 67.4 and 64.5 dB at tt, ss_cold and ff_hot (loop bench, schematic;
+  design target 66 dB).
+- The bootstrap's largest gate-source voltage stays under its oxide limit at every corner (`make
+  bootstrap` in the same CI run, schematic): 1.694 V at tt against 1.80 V, 1.538 V against 1.62 V at
+  ss_cold, and 1.840 V against 1.95 V at ff_hot.
+- The logic's own power from the flow (1.107 mW at tt, OpenSTA on the routed logic, self-test gated)
+  is not in the power row, which counts what runs as transistors. Together they make 3.49 mW.
 
 ![ramp at tt](doc/plots/ramp_tt.png)
 
