@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 COMPARE_REV ?= 8ceab37
 COMPARED := subtractor select ota cmfb feedback comparator
 
-.PHONY: all setup netlists logic flow layout test ramp model budget mismatch bootstrap crossed bist signoff compare-schematics clean
+.PHONY: all setup netlists logic flow layout test ramp model budget mismatch sine bootstrap crossed bist signoff compare-schematics clean
 
 all: netlists logic layout
 
@@ -71,10 +71,16 @@ plots:
 	python3 scripts/plot_ramp.py $(SIGNOFF_SPEC)/ramp/tt doc/plots/ramp_tt.png --title "ramp at tt, 10 MS/s"
 	python3 scripts/plot_datasheet.py $(SIGNOFF_SPEC) doc/plots
 
-# three fixed mismatch seeds of the typical ramp side by side, outside CI
+# five fixed mismatch seeds of the typical ramp, two at a time (eight slices), outside CI
 mismatch: setup all
-	signoff sim benches/mismatch.toml ramp --corner tt -j 3 --out build/mismatch > build/mismatch.log 2>&1; \
+	signoff sim benches/mismatch.toml ramp --corner tt -j 2 --out build/mismatch > build/mismatch.log 2>&1; \
 	    status=$$?; cat build/mismatch.log; exit $$status
+
+# SINE
+# A coherent 2.97 MHz full-scale sine at every corner and the over-range steps at tt and ss_cold,
+# outside CI. The runs go one after the other, so that no more than four ngspice runs are held.
+sine: setup all
+	python3 scripts/sine_corners.py
 
 # the bootstrap's oxide check has no locked row, so signoff run leaves it out
 BOOTSTRAP_CORNERS := tt ss_cold ff_hot

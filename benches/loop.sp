@@ -16,19 +16,21 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t
 xflash_ladder vrefp vrefn ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 ft31 0 flash_ladder
 
 * INPUT IN THE MIDDLE OF RANGE 3
-* -75 mV differential leaves no residue, so the outputs idle near VCM.
+* -75 mV differential leaves no residue, so the outputs idle near VCM. Range 1 follows
+* at -375 mV, the middle of its own range.
 vinp vinp_s 0 {vcm - 37.5m}
 vinn vinn_s 0 {vcm + 37.5m}
 rinp vinp_s vinp 100
 rinn vinn_s vinn 100
 
-* LOOP COPY, AMP HIGH, SUBTRACTOR 3 SELECTED
+* LOOP COPY, AMP HIGH, SUBTRACTOR 3 SELECTED, THEN SUBTRACTOR 1
 * The loops are broken at the OTA gates and at its CMC input. Each break is a
 * 1 kH inductor that closes the loop at DC and a 1 nF capacitor that injects the
 * test signal. Larger values spoil the conditioning of the .ac matrix above 1 MHz.
-xota gp gn outp outn cmco vdd 0 vbp vcp vcn vbno vbcm ota
+xota gp gn outp outn cmco vdd 0 vbp vcp vcn vbno vbcm auxp auxn ota
 xcmfb outp outn vcm cmc vdd 0 vdd 0 vbcm cmfb
-xfb sump sumn outp outn vcmi vcm vdd 0 vdd 0 feedback
+xfb sump sumn outp outn vcmi vcm vdd 0 vdd 0 vdd 0 feedback
+xstore outp outn auxp auxn 0 vdd vdd vdd 0 offset_store
 lbrkp sumn gp 1k
 lbrkn sump gn 1k
 cinjp gp injp 1n
@@ -39,18 +41,18 @@ lbrkc cmc cmco 1k
 cinjc cmco injc 1n
 vinjc injc 0 dc 0 ac 0
 
-* subtractor bank, select drivers, bus short and samplers as in the residue path
-xsub0 busp busn t2 t30 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel0 selb0 vdd 0 subtractor
-xsub1 busp busn t6 t26 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel1 selb1 vdd 0 subtractor
-xsub2 busp busn t10 t22 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel2 selb2 vdd 0 subtractor
-xsub3 busp busn t14 t18 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel3 selb3 vdd 0 subtractor
-xsub4 busp busn t18 t14 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel4 selb4 vdd 0 subtractor
-xsub5 busp busn t22 t10 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel5 selb5 vdd 0 subtractor
-xsub6 busp busn t26 t6 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel6 selb6 vdd 0 subtractor
-xsub7 busp busn t30 t2 vcmi sump sumn 0 vdd 0 vdd vdd 0 sel7 selb7 vdd 0 subtractor
-xselect 0 0 0 vdd 0 0 0 0 vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 vdd 0 select
-xbusn busp vdd busn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
-xbusp busp 0 busn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+* subtractor bank, select drivers and samplers as in the residue path
+xsub0 busp busn t2 t30 vcmi sump sumn 0 0 vdd vdd 0 sel0 vdd 0 subtractor
+xsub1 busp busn t6 t26 vcmi sump sumn 0 0 vdd vdd 0 sel1 vdd 0 subtractor
+xsub2 busp busn t10 t22 vcmi sump sumn 0 0 vdd vdd 0 sel2 vdd 0 subtractor
+xsub3 busp busn t14 t18 vcmi sump sumn 0 0 vdd vdd 0 sel3 vdd 0 subtractor
+xsub4 busp busn t18 t14 vcmi sump sumn 0 0 vdd vdd 0 sel4 vdd 0 subtractor
+xsub5 busp busn t22 t10 vcmi sump sumn 0 0 vdd vdd 0 sel5 vdd 0 subtractor
+xsub6 busp busn t26 t6 vcmi sump sumn 0 0 vdd vdd 0 sel6 vdd 0 subtractor
+xsub7 busp busn t30 t2 vcmi sump sumn 0 0 vdd vdd 0 sel7 vdd 0 subtractor
+vselin1 selin1 0 0
+vselin3 selin3 0 {vdd}
+xselect 0 selin1 0 selin3 0 0 0 0 vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 vdd 0 select
 xbootp vinp busp 0 vdd vdd 0 bootstrap
 xbootn vinn busn 0 vdd vdd 0 bootstrap
 
@@ -94,7 +96,11 @@ efp fp 0 vol='v(outp)-v(vcm)+v(vcmi)'
 efn fn 0 vol='v(outn)-v(vcm)+v(vcmi)'
 rfp fp sump 1g
 rfn fn sumn 1g
-rbus busp vcm 1g
+rbusp busp vcm 1g
+rbusn busn vcm 1g
+* The held auxiliary gates of the offset store sit at the output common mode.
+rauxp auxp vcm 1g
+rauxn auxn vcm 1g
 * The comparator's preamplifier gates float in AMP. Each is returned to the drain that
 * resets it, through the comparator's own net names.
 rgp1 xf1.gp xf1.dn 1g
@@ -163,6 +169,10 @@ rgn31 xf31.gn xf31.dp 1g
 bsrv srv 0 v=v(vbcm)+(v(outp)+v(outn))/2-v(vcm)
 lsrv srv cmc 1k
 
+.csparam vdd_value={vdd}
+.csparam vinp_r1={vcm - 0.1875}
+.csparam vinn_r1={vcm + 0.1875}
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(sump) v(sumn) v(gp) v(gn) v(cmc) v(cmco) v(vcm) v(vcmi)
@@ -181,10 +191,13 @@ meas ac loop_fc_hz when tdb=0 fall=1 from=1e5
 meas ac loop_ph find tph when tdb=0 fall=1 from=1e5
 meas ac ugf_hz when adb=0 fall=1 from=1e5
 meas ac dc_gain_db find adb at=10
-let phase_margin = 180+loop_ph
+* Phases are taken modulo 360 into (-360, 0], because the loop breaks resonate near 10 kHz and
+* the unwrapped phase can carry a whole turn from there.
+let phase_margin_r3 = 180 + loop_ph - 360*floor(loop_ph/360) - 360
 let ugf_mhz = ugf_hz/1e6
 let loop_tau_ns = 1e9/(2*pi*loop_fc_hz)
-echo "phase_margin_deg = $&phase_margin"
+echo "phase_margin_r3_deg = $&phase_margin_r3"
+set margin_r3 = "$&phase_margin_r3"
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "loop_tau_ns = $&loop_tau_ns"
@@ -201,8 +214,34 @@ let tcmdb = db(tcm)
 let tcmph = 180/pi*cph(tcm)
 meas ac cm_fc_hz when tcmdb=0 fall=1 from=1e5
 meas ac cm_ph find tcmph when tcmdb=0 fall=1 from=1e5
-let cm_phase_margin = 180+cm_ph
+let cm_phase_margin = 180 + cm_ph - 360*floor(cm_ph/360) - 360
 echo "cm_phase_margin_deg = $&cm_phase_margin"
+
+* RANGE 1
+* Its tap pair (6, 26) puts the most ladder resistance in series with Cs.
+alter vinjc acmag=0
+alter vinjp acmag=0.5
+alter vinjn acmag=0.5
+alter vselin1 dc=$&vdd_value
+alter vselin3 dc=0
+alter vinp dc=$&vinp_r1
+alter vinn dc=$&vinn_r1
+op
+let out_cm_r1 = (v(outp)+v(outn))/2
+echo "op_out_cm_r1_v = $&out_cm_r1"
+ac dec 20 1 10g
+let tloop1 = -(v(sump)-v(sumn))/(v(gn)-v(gp))
+let tdb1 = db(tloop1)
+let tph1 = 180/pi*cph(tloop1)
+meas ac loop_fc_r1_hz when tdb1=0 fall=1 from=1e5
+meas ac loop_ph_r1 find tph1 when tdb1=0 fall=1 from=1e5
+let phase_margin_r1 = 180 + loop_ph_r1 - 360*floor(loop_ph_r1/360) - 360
+echo "phase_margin_r1_deg = $&phase_margin_r1"
+let phase_margin = phase_margin_r1
+if $margin_r3 < phase_margin_r1
+  let phase_margin = $margin_r3
+end
+echo "phase_margin_deg = $&phase_margin"
 
 .endc
 .end

@@ -68,4 +68,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat vin ph1e supply d0 d1 d2 d3 d4 d5 d6
 rusage
+rusage tranpoints rejected traniter
 .endc

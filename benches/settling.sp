@@ -4,7 +4,7 @@
 .param period=100n
 .param tclk={period/4}
 .param warmup=3
-.param tstop={(warmup + 4)*period}
+.param tstop={(warmup + 5)*period}
 
 * SUPPLY, REFERENCES AND BIAS
 vdd vdd 0 {vdd}
@@ -27,25 +27,28 @@ vtrack track 0 pulse(0 {vdd} 0 200p 200p {tclk - 200p} {period})
 vstrc strc 0 pulse(0 {vdd} {tclk} 200p 200p {3*tclk - 200p} {period})
 vamp amp 0 pulse(0 {vdd} {1.5*tclk} 200p 200p {2.5*tclk - 200p} {period})
 vstrf strf 0 pulse(0 {vdd} {3.5*tclk} 200p 200p {tclk - 200p} {period})
-xphase track strc amp strf ph1 ph1b ph1e ph1eb ampr amprb amps ampsb pa pab pt ptb ptrb parb strco strfo vdd 0 phase_driver
+xphase track strc amp strf ph1 ph1b ph1e ph1eb ph2 ph2b ampr amprb amps ampsb pa pab pt ptb ptrb parb strco strfo vdd 0 phase_driver
 
 * SELECT
-* Range 3 for the warm-up and both full-scale residues, then ranges 0 and 7.
+* Range 3 for the warm-up and both full-scale residues, then ranges 0, 7 and 1.
+* Range 3 has the weakest tap switches at ss_cold, range 1 the highest ladder resistance.
 vsel3 selin3 0 pwl(0 0 {1.5*tclk} 0 {1.5*tclk + 0.2n} {vdd} {(warmup + 2)*period} {vdd} {(warmup + 2)*period + 0.2n} 0)
 vsel0 selin0 0 pwl(0 0 {(warmup + 2)*period + 1.5*tclk} 0 {(warmup + 2)*period + 1.5*tclk + 0.2n} {vdd} {(warmup + 3)*period} {vdd} {(warmup + 3)*period + 0.2n} 0)
-vsel7 selin7 0 pwl(0 0 {(warmup + 3)*period + 1.5*tclk} 0 {(warmup + 3)*period + 1.5*tclk + 0.2n} {vdd})
-vsel1 selin1 0 0
+vsel7 selin7 0 pwl(0 0 {(warmup + 3)*period + 1.5*tclk} 0 {(warmup + 3)*period + 1.5*tclk + 0.2n} {vdd} {(warmup + 4)*period} {vdd} {(warmup + 4)*period + 0.2n} 0)
+vsel1 selin1 0 pwl(0 0 {(warmup + 4)*period + 1.5*tclk} 0 {(warmup + 4)*period + 1.5*tclk + 0.2n} {vdd})
 vsel2 selin2 0 0
 vsel4 selin4 0 0
 vsel5 selin5 0 0
 vsel6 selin6 0 0
 
 * INPUT
-* Residues of +500 mV and -500 mV in range 3, then -140 mV in range 0 and +140 mV in range 7.
+* Residues of +500 mV and -500 mV in range 3, then -140 mV in range 0, +140 mV in range 7 and
+* -100 mV in range 1.
 * Each level changes in mid-AMP, while the bus is off the input.
 .param tw={warmup*period}
 vdiff vdiff 0 pwl(0 -0.075 {tw - period/2} -0.075 {tw - period/2 + 1n} 0.05 {tw + period/2} 0.05 {tw + period/2 + 1n} -0.2
-+ {tw + 1.5*period} -0.2 {tw + 1.5*period + 1n} -0.56 {tw + 2.5*period} -0.56 {tw + 2.5*period + 1n} 0.56)
++ {tw + 1.5*period} -0.2 {tw + 1.5*period + 1n} -0.56 {tw + 2.5*period} -0.56 {tw + 2.5*period + 1n} 0.56
++ {tw + 3.5*period} 0.56 {tw + 3.5*period + 1n} -0.4)
 binp vinp_src 0 v={vcm} + v(vdiff)/2
 binn vinn_src 0 v={vcm} - v(vdiff)/2
 rinp vinp_src vinp 100
@@ -54,7 +57,7 @@ xbootp vinp busp ph1 ph1b vdd 0 bootstrap
 xbootn vinn busn ph1 ph1b vdd 0 bootstrap
 
 * RESIDUE PATH
-xres busp busn t2 t6 t10 t14 t18 t22 t26 t30 vcmi vcm ph1e ph1eb ph1 ph1b ampr amprb amps ampsb
+xres busp busn t2 t6 t10 t14 t18 t22 t26 t30 vcmi vcm ph1e ph1eb ph1 ph1b ph2 ph2b ampr amprb amps ampsb
 + selin0 selin1 selin2 selin3 selin4 selin5 selin6 selin7 resp resn vbp vcp vcn vbn_ota vbcm vdd 0 residue_path
 
 * FINE FLASH LOAD
@@ -133,7 +136,8 @@ cwstrf strfo 0 50f
 
 .control
 set num_threads=1
-save resp resn amps ph1e t2 t30 t14 t18 vinp vinn busp busn
+save resp resn amps ph1e strfo ptrb vrefp vrefn t2 t30 t6 t26 t14 t18 ft2 ft30 ft6 ft26 ft10 ft22 ft14 ft18 vinp vinn busp busn
++ xres.xsub0.net1 xres.xsub0.net3 xres.xsub1.net1 xres.xsub1.net3 xres.xsub2.net1 xres.xsub2.net3 xres.xsub3.net1 xres.xsub3.net3 xres.xsub4.net1 xres.xsub4.net3 xres.xsub5.net1 xres.xsub5.net3 xres.xsub6.net1 xres.xsub6.net3 xres.xsub7.net1 xres.xsub7.net3
 tran 0.1n $&tstop
 let res = v(resp) - v(resn)
 let vin = v(vinp) - v(vinn)
@@ -146,31 +150,50 @@ meas tran tselp when v(amps)=0.9 rise=4
 meas tran tseln when v(amps)=0.9 rise=5
 meas tran tsel0 when v(amps)=0.9 rise=6
 meas tran tsel7 when v(amps)=0.9 rise=7
+meas tran tsel1 when v(amps)=0.9 rise=8
 meas tran tsampp when v(ph1e)=0.9 fall=4
 meas tran tsampn when v(ph1e)=0.9 fall=5
 meas tran tsamp0 when v(ph1e)=0.9 fall=6
 meas tran tsamp7 when v(ph1e)=0.9 fall=7
+meas tran tsamp1 when v(ph1e)=0.9 fall=8
 let t40p = tselp + 40n
 let t40n = tseln + 40n
 let tendp = tselp + 58n
 let tendn = tseln + 58n
 let tend0 = tsel0 + 58n
 let tend7 = tsel7 + 58n
+let tend1 = tsel1 + 58n
+let tail0 = tsel0 + 55n
+let tail1 = tsel1 + 55n
+let vref = v(vrefp) - v(vrefn)
+
+* The range errors are read where the fine flash reads the residue, at the strobe, since the
+* strobe kicks the residue by a few mV that follow the decisions.
+meas tran tstrf0 when v(strfo)=0.9 rise=1 td=$&tsel0
+meas tran tstrf7 when v(strfo)=0.9 rise=1 td=$&tsel7
+meas tran tstrf1 when v(strfo)=0.9 rise=1 td=$&tsel1
 meas tran res40p find res at=$&t40p
 meas tran res40n find res at=$&t40n
 meas tran residue_pos_v find res at=$&tendp
 meas tran residue_neg_v find res at=$&tendn
-meas tran residue_r0_v find res at=$&tend0
-meas tran residue_r7_v find res at=$&tend7
+meas tran residue_r0_v find res at=$&tstrf0
+meas tran residue_r7_v find res at=$&tstrf7
+meas tran residue_r1_v find res at=$&tstrf1
 meas tran vin0 find vin at=$&tsamp0
 meas tran vin7 find vin at=$&tsamp7
+meas tran vin1 find vin at=$&tsamp1
+
+* The outer plates sit on their taps in AMP, so the taps count where the residue is read.
 let tap_r0 = v(t2) - v(t30)
-meas tran tap0 find tap_r0 at=$&tsamp0
+meas tran tap0 find tap_r0 at=$&tstrf0
 let tap_r7 = v(t30) - v(t2)
-meas tran tap7 find tap_r7 at=$&tsamp7
+meas tran tap7 find tap_r7 at=$&tstrf7
+let tap_r1 = v(t6) - v(t26)
+meas tran tap1 find tap_r1 at=$&tstrf1
 let error_mv = 1e3*max(abs(res40p - residue_pos_v), abs(res40n - residue_neg_v))
 let residue_error_r0_lsb = (residue_r0_v - 4*(vin0 - tap0))/(4*9.375m)
 let residue_error_r7_lsb = (residue_r7_v - 4*(vin7 - tap7))/(4*9.375m)
+let residue_error_r1_lsb = (residue_r1_v - 4*(vin1 - tap1))/(4*9.375m)
 echo "error_mv = $&error_mv"
 
 * output common mode late in the last AMP, against the loop bench's operating point
@@ -180,5 +203,194 @@ meas tran out_cm_avg avg out_cm from=$&tcm_start to=$&tend7
 echo "tran_out_cm_v = $&out_cm_avg"
 echo "residue_error_r0_lsb = $&residue_error_r0_lsb"
 echo "residue_error_r7_lsb = $&residue_error_r7_lsb"
+echo "residue_error_r1_lsb = $&residue_error_r1_lsb"
+
+* FLASH TAPS AT THE FINE COMPARATORS' RELEASE
+* The fine comparators store their thresholds when PTRB opens their inner resets, 1.2 ns ahead
+* of their tap switches, as AMP starts and SEL closes. Each pair is read there against its share
+* of the reference across the equal segments, one pair step being 1 LSB.
+meas tran trel0 when v(ptrb)=0.9 rise=1 td=$&tsamp0
+meas tran vref_rel find vref at=$&trel0
+let flash_tap_error_lsb = 0
+let fpair2 = v(ft2) - v(ft30)
+meas tran frel2 find fpair2 at=$&trel0
+let ferr = abs(frel2 - -0.875000*vref_rel)/37.5m
+if ferr > flash_tap_error_lsb
+  let flash_tap_error_lsb = ferr
+end
+let fpair6 = v(ft6) - v(ft26)
+meas tran frel6 find fpair6 at=$&trel0
+let ferr = abs(frel6 - -0.625000*vref_rel)/37.5m
+if ferr > flash_tap_error_lsb
+  let flash_tap_error_lsb = ferr
+end
+let fpair10 = v(ft10) - v(ft22)
+meas tran frel10 find fpair10 at=$&trel0
+let ferr = abs(frel10 - -0.375000*vref_rel)/37.5m
+if ferr > flash_tap_error_lsb
+  let flash_tap_error_lsb = ferr
+end
+let fpair14 = v(ft14) - v(ft18)
+meas tran frel14 find fpair14 at=$&trel0
+let ferr = abs(frel14 - -0.125000*vref_rel)/37.5m
+if ferr > flash_tap_error_lsb
+  let flash_tap_error_lsb = ferr
+end
+echo "flash_tap_error_lsb = $&flash_tap_error_lsb"
+
+* SUBTRACTOR TAPS AT THE FINE STROBE
+* The PH2 kick must be gone where the selected tap's error enters the residue.
+let tap_error_lsb = 0
+let spair_r0 = v(t2) - v(t30)
+meas tran sstr_r0 find spair_r0 at=$&tstrf0
+meas tran stail_r0 find spair_r0 at=$&tail0
+let serr = abs(sstr_r0 - stail_r0)/37.5m
+if serr > tap_error_lsb
+  let tap_error_lsb = serr
+end
+let spair_r1 = v(t6) - v(t26)
+meas tran sstr_r1 find spair_r1 at=$&tstrf1
+meas tran stail_r1 find spair_r1 at=$&tail1
+let serr = abs(sstr_r1 - stail_r1)/37.5m
+if serr > tap_error_lsb
+  let tap_error_lsb = serr
+end
+echo "tap_error_lsb = $&tap_error_lsb"
+
+* INNER NODES
+* Between PH2 and SEL an unselected subtractor's inner node floats, and its switch junctions
+* must not conduct.
+let inner_min_v = 10
+let inner_max_v = -10
+meas tran low_xres_xsub0_net1 min v(xres.xsub0.net1) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub0_net1 max v(xres.xsub0.net1) from=$&tsampp to=$&tend1
+if low_xres_xsub0_net1 < inner_min_v
+  let inner_min_v = low_xres_xsub0_net1
+end
+if high_xres_xsub0_net1 > inner_max_v
+  let inner_max_v = high_xres_xsub0_net1
+end
+meas tran low_xres_xsub0_net3 min v(xres.xsub0.net3) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub0_net3 max v(xres.xsub0.net3) from=$&tsampp to=$&tend1
+if low_xres_xsub0_net3 < inner_min_v
+  let inner_min_v = low_xres_xsub0_net3
+end
+if high_xres_xsub0_net3 > inner_max_v
+  let inner_max_v = high_xres_xsub0_net3
+end
+meas tran low_xres_xsub1_net1 min v(xres.xsub1.net1) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub1_net1 max v(xres.xsub1.net1) from=$&tsampp to=$&tend1
+if low_xres_xsub1_net1 < inner_min_v
+  let inner_min_v = low_xres_xsub1_net1
+end
+if high_xres_xsub1_net1 > inner_max_v
+  let inner_max_v = high_xres_xsub1_net1
+end
+meas tran low_xres_xsub1_net3 min v(xres.xsub1.net3) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub1_net3 max v(xres.xsub1.net3) from=$&tsampp to=$&tend1
+if low_xres_xsub1_net3 < inner_min_v
+  let inner_min_v = low_xres_xsub1_net3
+end
+if high_xres_xsub1_net3 > inner_max_v
+  let inner_max_v = high_xres_xsub1_net3
+end
+meas tran low_xres_xsub2_net1 min v(xres.xsub2.net1) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub2_net1 max v(xres.xsub2.net1) from=$&tsampp to=$&tend1
+if low_xres_xsub2_net1 < inner_min_v
+  let inner_min_v = low_xres_xsub2_net1
+end
+if high_xres_xsub2_net1 > inner_max_v
+  let inner_max_v = high_xres_xsub2_net1
+end
+meas tran low_xres_xsub2_net3 min v(xres.xsub2.net3) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub2_net3 max v(xres.xsub2.net3) from=$&tsampp to=$&tend1
+if low_xres_xsub2_net3 < inner_min_v
+  let inner_min_v = low_xres_xsub2_net3
+end
+if high_xres_xsub2_net3 > inner_max_v
+  let inner_max_v = high_xres_xsub2_net3
+end
+meas tran low_xres_xsub3_net1 min v(xres.xsub3.net1) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub3_net1 max v(xres.xsub3.net1) from=$&tsampp to=$&tend1
+if low_xres_xsub3_net1 < inner_min_v
+  let inner_min_v = low_xres_xsub3_net1
+end
+if high_xres_xsub3_net1 > inner_max_v
+  let inner_max_v = high_xres_xsub3_net1
+end
+meas tran low_xres_xsub3_net3 min v(xres.xsub3.net3) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub3_net3 max v(xres.xsub3.net3) from=$&tsampp to=$&tend1
+if low_xres_xsub3_net3 < inner_min_v
+  let inner_min_v = low_xres_xsub3_net3
+end
+if high_xres_xsub3_net3 > inner_max_v
+  let inner_max_v = high_xres_xsub3_net3
+end
+meas tran low_xres_xsub4_net1 min v(xres.xsub4.net1) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub4_net1 max v(xres.xsub4.net1) from=$&tsampp to=$&tend1
+if low_xres_xsub4_net1 < inner_min_v
+  let inner_min_v = low_xres_xsub4_net1
+end
+if high_xres_xsub4_net1 > inner_max_v
+  let inner_max_v = high_xres_xsub4_net1
+end
+meas tran low_xres_xsub4_net3 min v(xres.xsub4.net3) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub4_net3 max v(xres.xsub4.net3) from=$&tsampp to=$&tend1
+if low_xres_xsub4_net3 < inner_min_v
+  let inner_min_v = low_xres_xsub4_net3
+end
+if high_xres_xsub4_net3 > inner_max_v
+  let inner_max_v = high_xres_xsub4_net3
+end
+meas tran low_xres_xsub5_net1 min v(xres.xsub5.net1) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub5_net1 max v(xres.xsub5.net1) from=$&tsampp to=$&tend1
+if low_xres_xsub5_net1 < inner_min_v
+  let inner_min_v = low_xres_xsub5_net1
+end
+if high_xres_xsub5_net1 > inner_max_v
+  let inner_max_v = high_xres_xsub5_net1
+end
+meas tran low_xres_xsub5_net3 min v(xres.xsub5.net3) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub5_net3 max v(xres.xsub5.net3) from=$&tsampp to=$&tend1
+if low_xres_xsub5_net3 < inner_min_v
+  let inner_min_v = low_xres_xsub5_net3
+end
+if high_xres_xsub5_net3 > inner_max_v
+  let inner_max_v = high_xres_xsub5_net3
+end
+meas tran low_xres_xsub6_net1 min v(xres.xsub6.net1) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub6_net1 max v(xres.xsub6.net1) from=$&tsampp to=$&tend1
+if low_xres_xsub6_net1 < inner_min_v
+  let inner_min_v = low_xres_xsub6_net1
+end
+if high_xres_xsub6_net1 > inner_max_v
+  let inner_max_v = high_xres_xsub6_net1
+end
+meas tran low_xres_xsub6_net3 min v(xres.xsub6.net3) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub6_net3 max v(xres.xsub6.net3) from=$&tsampp to=$&tend1
+if low_xres_xsub6_net3 < inner_min_v
+  let inner_min_v = low_xres_xsub6_net3
+end
+if high_xres_xsub6_net3 > inner_max_v
+  let inner_max_v = high_xres_xsub6_net3
+end
+meas tran low_xres_xsub7_net1 min v(xres.xsub7.net1) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub7_net1 max v(xres.xsub7.net1) from=$&tsampp to=$&tend1
+if low_xres_xsub7_net1 < inner_min_v
+  let inner_min_v = low_xres_xsub7_net1
+end
+if high_xres_xsub7_net1 > inner_max_v
+  let inner_max_v = high_xres_xsub7_net1
+end
+meas tran low_xres_xsub7_net3 min v(xres.xsub7.net3) from=$&tsampp to=$&tend1
+meas tran high_xres_xsub7_net3 max v(xres.xsub7.net3) from=$&tsampp to=$&tend1
+if low_xres_xsub7_net3 < inner_min_v
+  let inner_min_v = low_xres_xsub7_net3
+end
+if high_xres_xsub7_net3 > inner_max_v
+  let inner_max_v = high_xres_xsub7_net3
+end
+echo "inner_min_v = $&inner_min_v"
+echo "inner_max_v = $&inner_max_v"
 .endc
 .end

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VIN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=GATE}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VOUT}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {W=8 for about 120 ohm with the boost} 60 40 0 0 0.2 0.2 {}
+T {W=12, under 100 ohm at ss_cold with the boost} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=VIN}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=PH1}
@@ -106,10 +106,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 780 0 0 {name=C4 model=cap_mim_m3_1 W=4.9 
 C {devices/lab_pin.sym} 800 750 0 1 {name=l65 lab=LATE}
 C {devices/lab_pin.sym} 800 810 0 1 {name=l66 lab=VSS}
 T {LATE trails HOLD so GATE charges first} 860 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 780 0 0 {name=C1 model=cap_mim_m3_1 W=4.9 L=4.9 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 780 0 0 {name=C1 model=cap_mim_m3_1 W=4.9 L=4.9 MF=10 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 750 0 1 {name=l67 lab=TOP}
 C {devices/lab_pin.sym} 1200 810 0 1 {name=l68 lab=BOTTOM}
-T {8 units keep the boost near 92 percent of VDD} 1260 820 0 0 0.2 0.2 {}
+T {10 units keep the boost at 92 to 94 percent of VDD} 1260 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 810 0 1 {name=l69 lab=TOP}
 C {devices/lab_pin.sym} 1580 780 0 0 {name=l70 lab=GATE}

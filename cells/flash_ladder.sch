@@ -38,11 +38,11 @@ C {devices/opin.sym} 0 900 0 0 {name=p31 lab=T29}
 C {devices/opin.sym} 0 930 0 0 {name=p32 lab=T30}
 C {devices/opin.sym} 0 960 0 0 {name=p33 lab=T31}
 C {devices/iopin.sym} 0 990 0 0 {name=p34 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R1 W=4 L=18.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R1 W=4 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l1 lab=T1}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l2 lab=VREFN}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l3 lab=VSS}
-T {4 x 18.6 um, T1..T31 1 % narrower, as the RA gain} 340 20 0 0 0.2 0.2 {}
+T {4 x 16 um, about 1.6 kohm, draws a quarter} 340 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R2 W=4 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=l4 lab=T2}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l5 lab=T1}
@@ -193,9 +193,9 @@ C {devices/lab_pin.sym} 300 770 0 0 {name=l91 lab=T31}
 C {devices/lab_pin.sym} 300 830 0 0 {name=l92 lab=T30}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l93 lab=VSS}
 T {4 x 16 um, about 1.6 kohm, draws a quarter} 340 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 800 0 0 {name=R32 W=4 L=18.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 800 0 0 {name=R32 W=4 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 770 0 0 {name=l94 lab=VREFP}
 C {devices/lab_pin.sym} 700 830 0 0 {name=l95 lab=T31}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l96 lab=VSS}
-T {4 x 18.6 um, T1..T31 1 % narrower, as the RA gain} 740 820 0 0 0.2 0.2 {}
-T {Segment k runs from tap k-1 to tap k. Every segment is the same 4 x 4 um bar so heads match. At 425 ohm a segment the mid-ladder taps recover from the TRACK kicks within 25 ns at ss_cold.} 0 -200 0 0 0.3 0.3 {}
+T {4 x 16 um, about 1.6 kohm, draws a quarter} 740 820 0 0 0.2 0.2 {}
+T {Segment k runs from tap k-1 to tap k. Every segment is the same 4 x 16 um bar, about 1.6 kohm, so heads match and the flash ladder draws a quarter of the subtractor ladder's current.} 0 -200 0 0 0.3 0.3 {}

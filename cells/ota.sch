@@ -106,3 +106,41 @@ C {devices/ipin.sym} -780 -240 0 0 {name=p9 lab=VCP}
 C {devices/ipin.sym} -780 -110 0 0 {name=p10 lab=VCN}
 C {devices/ipin.sym} -780 30 0 0 {name=p11 lab=VBN_OTA}
 C {devices/ipin.sym} -1080 -370 0 0 {name=p12 lab=VBCM}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1270 -240 0 0 {name=MA1 L=1 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -1250 -240 0 1 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} -1290 -240 0 0 {name=l19 lab=AUXN}
+N -1250 -270 -1250 -320 {}
+N -1250 -210 -1250 160 {}
+N -1250 -320 -1000 -320 {}
+T {auxiliary pair, about gm/8 of the main pair} -1240 -213 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1270 -240 0 1 {name=MA2 L=1 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1250 -240 0 0 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 1290 -240 0 1 {name=l21 lab=AUXP}
+N 1250 -270 1250 -320 {}
+N 1250 -210 1250 160 {}
+N 1000 -320 1250 -320 {}
+T {as MA1} 1240 -213 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1170 -370 0 0 {name=MA4 L=1 W=7.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1150 -370 0 1 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} -1190 -370 0 0 {name=l23 lab=VBCM}
+N -1150 -400 -1150 -440 {}
+N -1150 -440 -1080 -440 {}
+N -1150 -340 -1150 -320 {}
+T {one load unit returns the aux half current} -1140 -343 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1170 -370 0 1 {name=MA5 L=1 W=7.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 -370 0 0 {name=l24 lab=VDD}
+C {devices/lab_pin.sym} 1190 -370 0 1 {name=l25 lab=VBCM}
+N 1150 -400 1150 -440 {}
+N 1000 -440 1150 -440 {}
+N 1150 -340 1150 -320 {}
+T {as MA4} 1140 -343 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -20 220 0 0 {name=MA3 L=2 W=4.8 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 0 220 0 1 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} -40 220 0 0 {name=l27 lab=VBN_OTA}
+C {devices/lab_pin.sym} 0 270 0 1 {name=l28 lab=VSS}
+N 0 190 0 160 {}
+N 0 250 0 270 {}
+N -1250 160 1250 160 {}
+T {2 sink units, 18 uA tail} 10 247 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -1320 -480 0 0 {name=p13 lab=AUXP}
+C {devices/ipin.sym} -1320 -510 0 0 {name=p14 lab=AUXN}

@@ -12,6 +12,8 @@ C {devices/opin.sym} 0 120 0 0 {name=p5 lab=PH1}
 C {devices/opin.sym} 0 150 0 0 {name=p6 lab=PH1B}
 C {devices/opin.sym} 0 180 0 0 {name=p7 lab=PH1E}
 C {devices/opin.sym} 0 210 0 0 {name=p8 lab=PH1EB}
+C {devices/opin.sym} 0 660 0 0 {name=p23 lab=PH2}
+C {devices/opin.sym} 0 690 0 0 {name=p24 lab=PH2B}
 C {devices/opin.sym} 0 240 0 0 {name=p9 lab=AMPR}
 C {devices/opin.sym} 0 270 0 0 {name=p10 lab=AMPRB}
 C {devices/opin.sym} 0 300 0 0 {name=p11 lab=AMPS}
@@ -314,37 +316,37 @@ C {devices/lab_pin.sym} 2280 1120 0 0 {name=l190 lab=ampr_i}
 C {devices/lab_pin.sym} 2320 1090 0 1 {name=l191 lab=GP_x}
 C {devices/lab_pin.sym} 2320 1120 0 1 {name=l192 lab=VDD}
 T {4x for the series stack} 2340 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1280 0 0 {name=MBP11n L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1280 0 0 {name=MBP11n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1250 0 1 {name=l193 lab=ph1b_x}
 C {devices/lab_pin.sym} 280 1280 0 0 {name=l194 lab=ph1_i}
 C {devices/lab_pin.sym} 320 1310 0 1 {name=l195 lab=VSS}
 C {devices/lab_pin.sym} 320 1280 0 1 {name=l196 lab=VSS}
-T {half of the last stage} 340 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1280 0 0 {name=MBP11p L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {third of the last stage} 340 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1280 0 0 {name=MBP11p L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1310 0 1 {name=l197 lab=ph1b_x}
 C {devices/lab_pin.sym} 680 1280 0 0 {name=l198 lab=ph1_i}
 C {devices/lab_pin.sym} 720 1250 0 1 {name=l199 lab=VDD}
 C {devices/lab_pin.sym} 720 1280 0 1 {name=l200 lab=VDD}
 T {2x n for equal edges} 740 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1280 0 0 {name=MBP12n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1280 0 0 {name=MBP12n L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1250 0 1 {name=l201 lab=PH1}
 C {devices/lab_pin.sym} 1080 1280 0 0 {name=l202 lab=ph1b_x}
 C {devices/lab_pin.sym} 1120 1310 0 1 {name=l203 lab=VSS}
 C {devices/lab_pin.sym} 1120 1280 0 1 {name=l204 lab=VSS}
-T {2 bootstraps, 16 tap gates, 50 fF line} 1140 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1280 0 0 {name=MBP12p L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {2 bootstraps, 16 bus n gates, 20 fF line} 1140 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1280 0 0 {name=MBP12p L=0.15 W=12 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1310 0 1 {name=l205 lab=PH1}
 C {devices/lab_pin.sym} 1480 1280 0 0 {name=l206 lab=ph1b_x}
 C {devices/lab_pin.sym} 1520 1250 0 1 {name=l207 lab=VDD}
 C {devices/lab_pin.sym} 1520 1280 0 1 {name=l208 lab=VDD}
 T {2x n for equal edges} 1540 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1280 0 0 {name=MBP1Cn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1280 0 0 {name=MBP1Cn L=0.15 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1250 0 1 {name=l209 lab=PH1B}
 C {devices/lab_pin.sym} 1880 1280 0 0 {name=l210 lab=PH1}
 C {devices/lab_pin.sym} 1920 1310 0 1 {name=l211 lab=VSS}
 C {devices/lab_pin.sym} 1920 1280 0 1 {name=l212 lab=VSS}
-T {sized for its load} 1940 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1280 0 0 {name=MBP1Cp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {16 bus p gates, 1.1 pF} 1940 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1280 0 0 {name=MBP1Cp L=0.15 W=24 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 1310 0 1 {name=l213 lab=PH1B}
 C {devices/lab_pin.sym} 2280 1280 0 0 {name=l214 lab=PH1}
 C {devices/lab_pin.sym} 2320 1250 0 1 {name=l215 lab=VDD}
@@ -646,3 +648,75 @@ C {devices/lab_pin.sym} 1480 2720 0 0 {name=l422 lab=pa_e}
 C {devices/lab_pin.sym} 1520 2750 0 1 {name=l423 lab=PARB}
 C {devices/lab_pin.sym} 1520 2720 0 1 {name=l424 lab=VDD}
 T {2x n for equal edges} 1540 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2880 0 0 {name=MGHin L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2850 0 1 {name=l425 lab=ph1_late}
+C {devices/lab_pin.sym} 280 2880 0 0 {name=l426 lab=PH1B}
+C {devices/lab_pin.sym} 320 2910 0 1 {name=l427 lab=VSS}
+C {devices/lab_pin.sym} 320 2880 0 1 {name=l428 lab=VSS}
+T {PH1 rebuilt from PH1B, the slower bus line} 340 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 2880 0 0 {name=MGHip L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2910 0 1 {name=l429 lab=ph1_late}
+C {devices/lab_pin.sym} 680 2880 0 0 {name=l430 lab=PH1B}
+C {devices/lab_pin.sym} 720 2850 0 1 {name=l431 lab=VDD}
+C {devices/lab_pin.sym} 720 2880 0 1 {name=l432 lab=VDD}
+T {2x n for equal edges} 740 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2880 0 0 {name=MGHna L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2850 0 1 {name=l433 lab=ph2_i}
+C {devices/lab_pin.sym} 1080 2880 0 0 {name=l434 lab=TRACK}
+C {devices/lab_pin.sym} 1120 2910 0 1 {name=l435 lab=VSS}
+C {devices/lab_pin.sym} 1120 2880 0 1 {name=l436 lab=VSS}
+T {PH2 = TRACK nor PH1} 1140 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2880 0 0 {name=MGHnb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2850 0 1 {name=l437 lab=ph2_i}
+C {devices/lab_pin.sym} 1480 2880 0 0 {name=l438 lab=ph1_late}
+C {devices/lab_pin.sym} 1520 2910 0 1 {name=l439 lab=VSS}
+C {devices/lab_pin.sym} 1520 2880 0 1 {name=l440 lab=VSS}
+T {minimum pull-down} 1540 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 2880 0 0 {name=MGHpa L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2910 0 1 {name=l441 lab=GH_x}
+C {devices/lab_pin.sym} 1880 2880 0 0 {name=l442 lab=TRACK}
+C {devices/lab_pin.sym} 1920 2850 0 1 {name=l443 lab=VDD}
+C {devices/lab_pin.sym} 1920 2880 0 1 {name=l444 lab=VDD}
+T {4x for the series stack} 1940 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 2880 0 0 {name=MGHpb L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 2910 0 1 {name=l445 lab=ph2_i}
+C {devices/lab_pin.sym} 2280 2880 0 0 {name=l446 lab=ph1_late}
+C {devices/lab_pin.sym} 2320 2850 0 1 {name=l447 lab=GH_x}
+C {devices/lab_pin.sym} 2320 2880 0 1 {name=l448 lab=VDD}
+T {4x for the series stack} 2340 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3040 0 0 {name=MBH1n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 3010 0 1 {name=l449 lab=ph2b_x}
+C {devices/lab_pin.sym} 280 3040 0 0 {name=l450 lab=ph2_i}
+C {devices/lab_pin.sym} 320 3070 0 1 {name=l451 lab=VSS}
+C {devices/lab_pin.sym} 320 3040 0 1 {name=l452 lab=VSS}
+T {third of the last stage} 340 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 3040 0 0 {name=MBH1p L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 3070 0 1 {name=l453 lab=ph2b_x}
+C {devices/lab_pin.sym} 680 3040 0 0 {name=l454 lab=ph2_i}
+C {devices/lab_pin.sym} 720 3010 0 1 {name=l455 lab=VDD}
+C {devices/lab_pin.sym} 720 3040 0 1 {name=l456 lab=VDD}
+T {2x n for equal edges} 740 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 3040 0 0 {name=MBH2n L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 3010 0 1 {name=l457 lab=PH2}
+C {devices/lab_pin.sym} 1080 3040 0 0 {name=l458 lab=ph2b_x}
+C {devices/lab_pin.sym} 1120 3070 0 1 {name=l459 lab=VSS}
+C {devices/lab_pin.sym} 1120 3040 0 1 {name=l460 lab=VSS}
+T {16 tap n gates, 50 fF line} 1140 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3040 0 0 {name=MBH2p L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 3070 0 1 {name=l461 lab=PH2}
+C {devices/lab_pin.sym} 1480 3040 0 0 {name=l462 lab=ph2b_x}
+C {devices/lab_pin.sym} 1520 3010 0 1 {name=l463 lab=VDD}
+C {devices/lab_pin.sym} 1520 3040 0 1 {name=l464 lab=VDD}
+T {2x n for equal edges} 1540 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 3040 0 0 {name=MBHCn L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 3010 0 1 {name=l465 lab=PH2B}
+C {devices/lab_pin.sym} 1880 3040 0 0 {name=l466 lab=PH2}
+C {devices/lab_pin.sym} 1920 3070 0 1 {name=l467 lab=VSS}
+C {devices/lab_pin.sym} 1920 3040 0 1 {name=l468 lab=VSS}
+T {16 tap p gates, 50 fF line} 1940 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 3040 0 0 {name=MBHCp L=0.15 W=12 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 3070 0 1 {name=l469 lab=PH2B}
+C {devices/lab_pin.sym} 2280 3040 0 0 {name=l470 lab=PH2}
+C {devices/lab_pin.sym} 2320 3010 0 1 {name=l471 lab=VDD}
+C {devices/lab_pin.sym} 2320 3040 0 1 {name=l472 lab=VDD}
+T {2x n for equal edges} 2340 3060 0 0 0.2 0.2 {}

@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first circuit: what failed, its cause and the fix.
+Each entry is a failure met while building the circuit: what failed, its cause and the fix. The
+last section holds the design of the residue path's second revision.
 
 Logic and co-simulation
 -----------------------
@@ -204,6 +205,91 @@ Residue path layout
   that charge reaches the selected summing node. This is the likely cause, and it was not
   confirmed by a run. A shield between the columns of different subtractors, or a Cr short
   gated by SEL so that unselected inner nodes stay still, would remove it.
+- **Bus switches shorted to their gates (second revision).** For a two-finger device with
+  L = 0.15 um the kit's generator places the gate contacts alternately above and below the
+  channel. In the flipped row of outer-plate switches the drops to the bus channel ran into the
+  upper contacts, and LVS found every outer plate on its bus. Such devices are drawn in one-finger
+  pieces, and the script now stops on any device with gate contacts on both sides.
+- **Residue gain short on the extraction (second revision).** With a stand-in for PH2, the first
+  draw gave +471.7 and -478.7 mV at tt for the +-500 mV residues, 4.6 % less gain than the
+  schematic on the same phases. Removing the extraction's wiring capacitance in parts put about
+  1.3 % of it on the aux inputs and the rest on the summing island (the summing node and the
+  selected inner node). In AMP any charge from an output into its aux input is feedback through
+  the aux pair, and the store gate's two drops ran side by side down the inner channel (6.1 fF
+  from RESP to AUXP). The island took charge from the output, which adds to Cf, and from its N
+  twin and neighbouring columns, which float with it and step at PH2. The select switches had
+  been turned so that INNERPj and INNERNj ran side by side (3.9 fF). The fixes:
+
+  - each hold capacitor on its own side with its store gates beside it, and AUXP and AUXN on the
+    track nearest the switch row
+  - the switch row mirrored as a whole, P switches on the left and N on the right
+  - the output jumpers outside the spans of the summing and aux tracks
+  - the two exits of Cf and the CMFB capacitors on opposite sides of the plate
+  - VSS metal4 strips between the array columns
+
+  On the real phase driver the residues are now +485.6 and -494.4 mV at tt against +497.2 and
+  -499.5 mV on the schematic, 1.3 to 2.1 % less gain over the three corners. The store gates' own
+  stripes leave 1.3 fF from RESP to AUXP.
+- **Latch-up spacing (second revision).** Magic's LU.2 and LU.3 failed where the centre of the
+  NMOS row (cascodes, aux pair and output short) and the twelve PMOS loads lay more than 15 um from
+  a tap. Taps were added there.
+- **MIM clearance.** The channels' edge margins went from 0.8 to 0.5 um, but the via2 pads on
+  the tracks next to the array then broke capm.11 and capm.2b_a (1.34 and 1.2 um to unrelated
+  metal3), so the array keeps 1.1 um to the channels on both sides.
+- **Residue gain still short on the extraction.** After the second revision the +-500 mV residues
+  were 1.3 to 2.1 % short of the schematic. We listed what couples an output, or a node that
+  follows it in AMP (CFP, CFN and the CMFB plates RP1, RN1), into the aux inputs and the inner
+  nodes, against what the twin output couples into the same node:
+
+  - 1.30 fF from RESP to AUXP (0.00 fF from RESN), in the store gates' own stripes
+  - 0.44 fF from RP1 to INNERP1, 0.37 fF from RESP to INNERP3 and 0.35 fF from CFP to INNERP6
+    (about 0.1 fF from the twins), where the bottom-plate exits of the CMFB capacitors and Cf
+    rose over or beside the select switches' inner-node drops
+  - about 0.06 fF from CFP into every P drop and the AUXP exit, since the CFP track spanned them
+    and the CFN track did not
+
+  The fixes:
+
+  - off copies of the store gates (MD1 to MD4 in ``offset_store``), each drawn as the mirror
+    image of its store gate about the aux stripes, which now give 1.27 fF from RESP and 1.16 fF
+    from RESN to AUXP
+  - VSS and VDD tracks in the gate channel of the inner-node row for the copies' gates
+  - bottom-plate exits 0.4 um wide, each over a VSS tap between two select switches, and each
+    Cf turned so that its output plate leaves at the gap in the centre of the select row
+  - the CFP and CFN tracks on the same span
+
+  Exits on metal4 coupled a third as much into the drops, but 0.65 fF into the AUXP exit and 1 fF
+  into Cf's own summing-node exit, so they stay on metal3. What is left is up to 0.13 fF of
+  differential coupling into the inner nodes of ranges 1 to 4, mostly from the RESP and RP1 exits
+  about 1 um from their drops, and 0.06 fF of differential feedback onto each aux input. The
+  settling bench now gives:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Residues, extraction (mV)
+       - Residues, schematic (mV)
+       - Gain short
+       - error_mv
+     * - tt
+       - +492.2, -501.0
+       - +497.2, -499.5
+       - 0.35 %
+       - 1.28
+     * - ss_cold
+       - +492.4, -499.9
+       - +496.6, -498.5
+       - 0.27 %
+       - 0.49
+     * - ff_hot
+       - +491.0, -500.9
+       - +496.7, -499.2
+       - 0.41 %
+       - 2.84
+
+  The extraction still moves the output offset by -2.7 to -3.7 mV against the schematic, as it
+  did before these changes.
 
 Model and error budget
 ----------------------
@@ -269,3 +355,195 @@ Model and error budget
 - **The flow on one thread.** ``flow/run.sh`` gave the flow ``NUM_CORES=$(nproc)``, but signoff
   sets ``OMP_NUM_THREADS=1`` for its ngspice runs and ``nproc`` follows it, so the flow ran on one
   thread for 21 minutes at the end of the sign-off. It now asks ``getconf _NPROCESSORS_ONLN``.
+
+Second revision
+---------------
+
+- **Common-mode phase margin of -288.9 degrees.** With the offset store in the OTA, the loop bench's
+  common-mode loop gain dipped and peaked near 10 kHz, where the 1 kH loop break resonates with the
+  CMC node, and the unwrapped phase carried a whole turn from there to the 98 MHz crossover. The
+  margins are now taken with the phase at crossover reduced modulo 360 into (-360, 0]. The
+  common-mode margin then read 71.1 degrees at tt (68.6 degrees in the first circuit).
+- **Model DNL up from 0.33 to 0.41 LSB at tt.** The ladders' end segments had been sized for the
+  first circuit: the subtractor taps T2..T30 spanned 0.9 % more and the fine thresholds 1 % less,
+  to match its RA gain of 3.967 and its reference path. With one capacitor a side the RA gain is
+  3.98 and the reference weighs 0.2 % more than the input, so the coarse step and sixteen fine steps
+  differed by 1.6 % (0.26 LSB at each range boundary). Both ladders are back to 32 equal segments,
+  and the model's worst DNL over 30 draws at tt fell to 0.17 LSB.
+- **Residue offset that follows the tap pair.** The model's block runs at tt still give range offsets
+  from +4.3 mV in range 0 to -4.2 mV in range 7 at the RA output (0.11 LSB at the input), linear in
+  the tap pair: the taps weigh about 0.2 % more than the input. It does not come from the ladder,
+  whose taps the offsets are taken against, nor from the MIM model, which is linear. Its cause is
+  not found yet. The model takes it range by range from its block runs.
+- **PH2 against the loaded PH1B line.** The NOR of TRACK and PH1 closed the tap switches 0.11 to
+  0.21 ns before the 1.15 pF PH1B line crossed mid-rail, so the bus switches' p halves still
+  conducted. PH1 is now rebuilt from PH1B for the NOR, and the phases bench gives gaps of at least
+  0.31 ns at every corner.
+- **Flash taps read at the wrong instant.** Read when PT falls, the flash tap pairs were 1.5 LSB off
+  their values late in AMP. On that edge the fine comparators leave their taps and the coarse
+  comparators move onto theirs. The fine thresholds are stored earlier, when PTRB opens the inner
+  resets, so the settling bench reads the pairs there, against their share of the reference.
+
+Second revision of the residue path
+-----------------------------------
+
+The first circuit's subtractors carry two capacitors a side (Cs on the bus, Cr on the opposite
+tap). Three of its figures trace back to Cr: the RA's noise gain of 11.6 takes the OTA's 2.7 mV
+input offset to 31 mV at the RA output at ss_cold, the feedback factor of 0.086 gives a single pole
+near 8 ns, and the charge of the Cr tap switches makes range offsets that follow the tap. The second
+revision keeps one capacitor a side and stores the OTA's offset in the RA reset.
+
+Subtractor
+~~~~~~~~~~
+
+Each half of subtractor j has one capacitor Cs (four 50 fF cap_mim_m3_1 units, 200 fF, top plate on
+the inner node) and four switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Between
+     - Phase
+     - Device
+   * - inner reset
+     - inner node and VCMI
+     - PH1E
+     - nfet_01v8 W=1 L=0.15, as today
+   * - bus switch
+     - sampling bus half and outer plate
+     - PH1, PH1B
+     - transmission gate, nfet_01v8_lvt W=6 L=0.15 and pfet_01v8_lvt W=24 L=0.35
+   * - tap switch
+     - outer plate and its tap
+     - PH2, PH2B
+     - transmission gate, nfet_01v8_lvt W=4 L=0.15 and pfet_01v8_lvt W=12 L=0.35
+   * - select
+     - inner node and summing node
+     - SEL_j
+     - nfet_01v8 W=1 L=0.15, as today
+
+The P half's outer plate goes to T(4j + 2) and the N half's to T(30 - 4j). In TRACK the outer plate
+follows the bus and the inner node sits at VCMI. PH1E falls first (the sampling instant), then PH1
+opens the bootstrapped switches and every bus switch, and after a gap PH2 joins each outer plate to
+its tap until the end of AMP. With the Cf output plate at VCM in reset (below) and the summing node
+back at VCMI in AMP, charge conservation on the summing node of the P side gives
+
+   RESP = VCM + (Cs / Cf) (VINP - T(4j + 2)),
+
+and the differential residue is 4 (Vin - (-525 + 150 j) mV), whatever the inner node's parasitic.
+The Cr capacitors, their tap switches, the Cr short and the bus short go. A subtractor then holds
+8 MOS and 8 MIM units (10 and 16 today). The subtractor ladder returns to 32 equal segments of
+425 ohm (4 um long), since the Cr charge that the placed taps corrected is gone.
+
+Phases
+~~~~~~
+
+PH2 and PH2B are new outputs of the phase driver. PH2 is the NOR of TRACK and a copy of PH1 taken
+back from the loaded PH1B line, so it rises only after the bus switches are off, and falls as soon as
+TRACK rises, ahead of PH1, which trails TRACK through its delay chain. A NOR of TRACK and PH1 itself
+closed the tap switches 0.11 to 0.21 ns before the 1.15 pF PH1B line had crossed mid-rail, while
+the bus switches' p halves still conducted. The order that every corner must keep:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Order
+   * - rise 0 (AMP falls, TRACK rises)
+     - PH2 falls, then PH1 rises. AMPS falls (SEL opens, Cf leaves the output) before PH1E rises.
+   * - rise 1 (TRACK falls)
+     - PH1E falls (sampling instant), PH1 falls, then PH2 rises
+   * - fall 1 (AMP rises)
+     - AMPR rises (resets open), then AMPS rises (SEL closes, Cf joins the output)
+
+Each gap must be at least 0.2 ns at every corner, measured at mid-rail on the loaded phase lines.
+The order of AMPS and PH2 at rise 0 does not matter, because the fine decision is already held.
+
+Offset stored in the reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The OTA gains an auxiliary input. Two nfet_01v8_lvt devices (W=8 L=1) form a pair on a 30 uA tail
+(three L=2 units of the OTA's NMOS sink on VBN_OTA), and each drain draws current from the top node
+of one output branch (the drain of the PMOS load and the source of the PMOS cascode). Two fixed PMOS
+units on VBCM return the pair's mean current to those nodes, so the CMFB keeps its operating point.
+The gate of the auxiliary device on the branch that drives OUTP is AUXP, and on the OUTN branch
+AUXN. A higher AUXP draws more current from the OUTP branch and lowers OUTP.
+
+A new leaf cell, ``offset_store``, holds two transmission gates (nfet_01v8_lvt W=2 L=0.15 and
+pfet_01v8_lvt W=4 L=0.35, about 5 kohm at ss_cold) that join OUTP to AUXP and OUTN to AUXN while
+PH1E is high, one hold capacitor per side (two MIM units, about 100 fF, to VSS), and an output
+short. The short (nfet_01v8_lvt W=8 L=0.15 and pfet_01v8_lvt W=16 L=0.35) joins OUTP and OUTN while
+both AMPS and PH1E are low, through a NOR gate in the cell. At the start of a conversion it clears
+the last residue from the outputs in the 1.2 ns between the fall of AMPS and the rise of PH1E, so
+that the store settles from about zero to Vo instead of slewing from a full-scale residue.
+
+The feedback cell changes so that the OTA's output is free in reset:
+
+- The output short and the output-to-VCM switches go.
+- Cf's output plate is joined to VCM in reset (AMPR low) by a transmission gate, and to the RA output
+  in AMP (AMPS high) by another (nfet_01v8_lvt W=2 L=0.15 and pfet_01v8_lvt W=4 L=0.35, about 1 kohm
+  in series with 50 fF).
+- The summing nodes are reset to VCMI on AMPR as today.
+
+While PH1E is high the summing nodes sit at VCMI, so the main pair sees only its own offset Vos,
+and the auxiliary loop drives the outputs to Vo = (gm_main / gm_aux) Vos, about 8 x 2.7 mV = 22 mV
+differential. The aux gates store Vo when PH1E falls at the sampling instant, while the summing nodes are still on VCMI and Cf
+is still on VCM. In AMP the auxiliary pair keeps cancelling the main pair's offset current, so the
+virtual ground returns to VCMI and Cf sees no offset. The output common mode is held by the SC CMFB
+throughout, refreshed in reset as today. The auxiliary gates sit at the output common mode, VCM =
+0.9 V, so their sources are near 0.45 V and the tail keeps its headroom at 1.62 V.
+
+Estimated figures (hand calculation, to be replaced by runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Estimate
+   * - main pair gm, a side (290 uA tail)
+     - about 2.3 mS
+   * - auxiliary pair gm, a side (15 uA)
+     - about 0.3 mS, so gm_main / gm_aux is about 8
+   * - auxiliary loop time constant (about 0.55 pF on each output)
+     - about 1.9 ns, with the hold gate's pole (5 kohm and 145 fF) well above the loop's crossover
+   * - time in the store
+     - about 23 ns at 10 MS/s and 15 ns at 15 MS/s, from about zero after the output short
+   * - auxiliary pair offset, referred to the main input
+     - about 2.5 mV / 8 = 0.3 mV sigma
+   * - hold switch charge (0.13 fC a side on 100 fF), referred to the main input
+     - 1.3 mV common mode on the aux gates, under 0.05 mV differential
+   * - kT/C of the hold capacitors, referred to the main input
+     - 0.2 mV / 8 = 0.025 mV rms
+   * - RA output offset sigma (noise gain 7.6), with the summing-node reset charge
+     - about 3 mV, against a target of 7.5 mV (0.2 LSB at the input)
+
+Numbers that the plan asks for
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Summing node in AMP: Cs + Cf + Cp = 200 + 50 + 130 fF, feedback factor 0.13, noise gain 7.6.
+- Inner node float between PH2 and SEL: VCMI + (T - Vin) Cs / (Cs + Cpi), with Cpi about 8 fF
+  (switch junctions and the MIM top plate's wire). An unselected subtractor with the input at the far
+  end of the range reaches about -0.03 V or 1.13 V. The inner reset and select junctions then stay
+  under 0.1 V of forward bias. The select switch of an unselected subtractor sees up to 0.6 V
+  across it with its gate at VSS during AMP. At ff_hot its subthreshold current, if it reaches 1 nA,
+  moves the summing node's charge by 0.05 fC in 50 ns, 1 mV at the RA output. A run prints the
+  worst junction voltage and the charge that unselected switches move.
+- Bus switch: 0.87 kohm at mid-scale and 0.32 kohm at the ends at ss_cold. The third harmonic from
+  its variation is about omega dR Cs / 4, so dR (the mid-scale resistance less the mean of its end
+  values) must stay well under 1.9 kohm for -55 dBc at 3 MHz.
+- Sampling bus: 8 x (200 fF + about 25 fF of outer-plate and switch parasitics) + 20 fF of wire,
+  about 1.8 pF a side. The bootstrapped switch (nfet_01v8 W=8) is resized so that the bus time
+  constant (switch, source resistance and bus) stays at most 1 ns at ss_cold with the new bank.
+- Ladder in the loop: in AMP the selected Cs sees its tap switch (about 1 kohm) and the ladder's
+  Thevenin resistance (1.4 kohm at pairs 2/30 and 14/18, 3.0 kohm at 6/26 and 10/22) in series, which
+  adds a zero near 1 ns to a closed-loop time constant near 5.7 ns. The tap switch is weakest at
+  taps 14 and 18 at ss_cold, so the loop and settling benches run range 3 (pair 14/18) beside the
+  ranges that they run today, and range 1 (pair 6/26), where the ladder's resistance is highest.
+- PH2 kick: each tap carries the P plate of one subtractor and the N plate of its mirror, so the step
+  is 2 Co (T - VCM), independent of the input, with Co the outer plate's capacitance to everything
+  but the floating inner node (about 25 fF plus the series Cs of the floating node). At taps 2 and
+  30 that is about 10 to 15 fC. No comparator uses this ladder, so its deadline is the fine strobe,
+  where each tap must be back within 0.1 LSB.
+- Phase driver: PH2 and PH2B with break-before-make against PH1 and AMP at every corner (table
+  above).

@@ -19,7 +19,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, 1800, 700)
+box = view.active_cellview().layout().top_cell().dbbox()
+view.save_image(png, 1800, max(300, round(1800 * box.height() / box.width())))
 
 # name the generator in the file itself
 chunk = b"Software\x00layout/plot_layout.py (KLayout, from build/layout/residue_path.gds)"

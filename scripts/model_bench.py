@@ -244,6 +244,18 @@ def main(argv=None):
               f"sndr {result['sndr_db']:.2f} offset {result['offset_lsb']:+.3f} missing {result['missing_codes']}")
     for term, figures in budget.items():
         print(f"budget {term}: dnl {figures['dnl_lsb']:.3f} inl {figures['inl_lsb']:.3f} sndr {figures['sndr_db']:.2f}")
+    seeds = params.get("mismatch_seeds", {})
+    samples = {
+        "segment": len(seeds.get("ladder", [])) * 32,
+        "comparator_offset": len(seeds.get("offset", [])) * len(model_params.OFFSET_PAIRS),
+        "residue_offset_common": len(seeds.get("residue", [])),
+        "residue_offset_range": len(seeds.get("residue", [])),
+        "residue_gain": len(seeds.get("residue", [])) * sum(map(len, model_params.RESIDUE_SEED_GROUPS)),
+    }
+    for name, count in samples.items():
+        print(f"{name}_samples = {count}")
+    if params.get("residue_offset_common_sigma_v") is not None:
+        print(f"ra_offset_sigma_mv = {1e3 * params['residue_offset_common_sigma_v']:.3f}")
     figures = worst(results)
     print(f"draws = {len(results)}")
     print(f"dnl_lsb = {figures['dnl_lsb']:.4f}")

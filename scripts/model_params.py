@@ -21,20 +21,20 @@ PERIOD = 100e-9
 STEP_LSB = 6                        # inputs of a range sit this far either side of its centre
 WARMUP = 0                          # conversions before the recorded ones, after the settling run
 FIRST_SEED = 1000
-LADDER_SEEDS = 20
-RESIDUE_SEEDS = 3
+LADDER_SEEDS = 30
+RESIDUE_SEEDS = 30
 RESIDUE_GROUPS = ((0, 1), (2, 3), (4, 5), (6, 7))     # ranges of one residue run
-RESIDUE_SEED_GROUPS = ((0, 2), (5, 7))
+RESIDUE_SEED_GROUPS = ((0, 7),)
 # The mismatch runs of the residue path load the RA with the fine flash's input capacitance alone
 # (its .ac input capacitance a side in AMP was 342 fF at ss_cold), six times faster than the 31
 # comparators, and are taken against a nominal run with the same load. The nominal parameters
 # come from runs with the whole fine flash.
 FLASH_INPUT_F = 340e-15
-OFFSET_SEEDS = 8
+OFFSET_SEEDS = 10                   # three comparators a run, so 30 samples
 OFFSET_PAIRS = (1, 16, 31)
 SETTLE_RANGE = 3                    # range and input (its centre) of the runs that settle the slow nodes
 SETTLE_CONVERSIONS = 12
-RESETTLE_CONVERSIONS = 4            # a mismatch run's settling, from the nominal run's settled state
+RESETTLE_CONVERSIONS = 1            # a mismatch run's settling, from the nominal run's settled state
 NOISE_RANGE = 3
 NOISE_BAND_HZ = (1e4, 1e11)
 NOISE_POINTS = 20                   # a decade
@@ -301,7 +301,7 @@ def residue_deck(header, sequence, vdd, *, load="flash", state=None, previous=No
         "vstrc strc 0 pulse(0 {vdd} {tclk - period} 200p 200p {3*tclk - 200p} {period})",
         "vamp amp 0 pulse(0 {vdd} {1.5*tclk - period} 200p 200p {2.5*tclk - 200p} {period})",
         "vstrf strf 0 pulse(0 {vdd} {3.5*tclk - period} 200p 200p {tclk - 200p} {period})",
-        "xphase track strc amp strf ph1 ph1b ph1e ph1eb ampr amprb amps ampsb pa pab pt ptb ptrb parb strco strfo vdd 0 phase_driver",
+        "xphase track strc amp strf ph1 ph1b ph1e ph1eb ph2 ph2b ampr amprb amps ampsb pa pab pt ptb ptrb parb strco strfo vdd 0 phase_driver",
         "",
         "* SELECT",
         *selects,
@@ -316,7 +316,7 @@ def residue_deck(header, sequence, vdd, *, load="flash", state=None, previous=No
         "xbootn vinn busn ph1 ph1b vdd 0 bootstrap",
         "",
         "* RESIDUE PATH",
-        "xres busp busn t2 t6 t10 t14 t18 t22 t26 t30 vcmi vcm ph1e ph1eb ph1 ph1b ampr amprb amps ampsb",
+        "xres busp busn t2 t6 t10 t14 t18 t22 t26 t30 vcmi vcm ph1e ph1eb ph1 ph1b ph2 ph2b ampr amprb amps ampsb",
         "+ selin0 selin1 selin2 selin3 selin4 selin5 selin6 selin7 resp resn vbp vcp vcn vbn_ota vbcm vdd 0 residue_path",
         "",
     ]
@@ -634,7 +634,7 @@ def amplify_noise_deck(header):
         "xbootn vinn busn 0 vdd vdd 0 bootstrap",
         "",
         "* AMP HIGH, ONE SUBTRACTOR SELECTED",
-        *residue_static("0 vdd 0 vdd vdd 0 vdd 0", NOISE_RANGE),
+        *residue_static("0 vdd 0 vdd vdd 0 vdd 0 vdd 0", NOISE_RANGE),
         "",
         fine_flash("0 vdd vdd vdd 0 0", gate_returns=True),
         "* DC paths that vanish in the band and make no noise",
@@ -644,7 +644,10 @@ def amplify_noise_deck(header):
         "efn fn 0 vol='v(resn)-v(vcm)+v(vcmi)'",
         "rfp fp xres.sump 1g noisy=0",
         "rfn fn xres.sumn 1g noisy=0",
-        "rbus busp vcm 1g noisy=0",
+        "rbusp busp vcm 1g noisy=0",
+        "rbusn busn vcm 1g noisy=0",
+        "rauxp xres.auxp vcm 1g noisy=0",
+        "rauxn xres.auxn vcm 1g noisy=0",
         "bsrv srv 0 v=v(vbcm)+(v(resp)+v(resn))/2-v(vcm)",
         "lsrv srv xres.cmc 1k",
         "",
@@ -655,7 +658,7 @@ def amplify_noise_deck(header):
 def sampling_noise_deck(header, netlist, boost):
     """Sampling network in TRACK: the noise of the charge that subtractor NOISE_RANGE holds at the sampling instant.
 
-    The differential charge of the two inner nodes, divided by Cs (= Cr), is the input-referred sample.
+    The differential voltage across the two Cs, outer plate less inner, is the input-referred sample.
     The bootstrap capacitor floats in an operating point, so each one is given the gate drive that
     the transient shows in TRACK (boost) from a source that follows the input through 100 kohm.
     That path carries no noise and, following the input, no signal."""
@@ -677,9 +680,9 @@ def sampling_noise_deck(header, netlist, boost):
         "rboostp boostp xbootp.top 100k noisy=0",
         "rboostn boostn xbootn.top 100k noisy=0",
         "",
-        "* TRACK: INNER NODES ON VCMI, CR ON THE TAPS, RA IN RESET",
-        *residue_static("vdd 0 vdd 0 0 vdd 0 vdd"),
-        "bcharge charge 0 v=v(busp)+v(" + outer_p + ")-2*v(" + inner_p + ")-v(busn)-v(" + outer_n + ")+2*v(" + inner_n + ")",
+        "* TRACK: INNER NODES ON VCMI, OUTER PLATES ON THE BUS, RA IN RESET",
+        *residue_static("vdd 0 vdd 0 0 vdd 0 vdd 0 vdd"),
+        "bcharge charge 0 v=v(" + outer_p + ")-v(" + inner_p + ")-v(" + outer_n + ")+v(" + inner_n + ")",
         "bsrv srv 0 v=v(vbcm)+(v(resp)+v(resn))/2-v(vcm)",
         "lsrv srv xres.cmc 1k",
         "",
@@ -900,7 +903,7 @@ def residue_of(results, label, groups, taps_v=None):
     return merged
 
 
-def measure(folder, mismatch=True, workers=4):
+def measure(folder, mismatch=True, workers=4, idle=idle_cores):
     """Model parameters at the corner of $SIGNOFF_HEADER, as a JSON-ready dict also written to folder/params.json.
 
     Voltages are in volts and differential unless named otherwise: taps_v and flash_taps_v hold the
@@ -946,7 +949,7 @@ def measure(folder, mismatch=True, workers=4):
                                  own_header=mismatch_header(header, seed), load="caps", start="settle")
         jobs += residue_jobs(folder, header_path, vdd, RESIDUE_SEED_GROUPS, "_caps", load="caps", settle="settle")
 
-    results = run_jobs(folder, jobs, workers)
+    results = run_jobs(folder, jobs, workers, idle)
 
     # LADDERS
     ladder = results["ladder"][0]

@@ -16,7 +16,7 @@ class MeasureError(Exception):
     pass
 
 
-def load(path):
+def load(path, columns=COLUMNS):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -26,10 +26,10 @@ def load(path):
         raise MeasureError(f"cannot read {path}: {error}") from None
     if rows.size == 0 or rows.shape[1] != len(names):
         raise MeasureError(f"{path}: {rows.shape[1] if rows.size else 0} columns of data under {len(names)} names")
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
-    return {name: rows[:, names.index(name)] for name in COLUMNS}
+    return {name: rows[:, names.index(name)] for name in columns}
 
 
 def falling_edges(time, wave, level):

@@ -27,24 +27,35 @@ def points(total, full_scale=0.6):
     return np.linspace(-full_scale, full_scale, total)
 
 
-def slice_deck(folder, period, warmup, low, high, conversions):
-    """The ramp bench of benches/ramp_run.inc for one slice, with this corner's header and cells."""
+def bench_body():
+    """benches/ramp_run.inc without its includes and the parameters that a slice sets."""
+    return INCLUDES.sub("", OWN_PARAMS.sub("", (ROOT / "benches/ramp_run.inc").read_text()))
+
+
+def write_deck(folder, title, parameters, body):
+    """A deck of the whole converter in folder, with this corner's header and cells."""
     logic = folder / "adc_logic.vvp"
     logic.unlink(missing_ok=True)
     logic.symlink_to(ROOT / "build/logic/adc_logic.vvp")   # ngspice lowers the case of sim_args
     adc = (ROOT / "spice/adc.spice").read_text().replace("$ROOT/build/logic/adc_logic.vvp", "./adc_logic.vvp")
     (folder / "adc.spice").write_text(adc)
-    body = INCLUDES.sub("", OWN_PARAMS.sub("", (ROOT / "benches/ramp_run.inc").read_text()))
     lines = [
-        f"* ramp slice from {low:.6f} V to {high:.6f} V",
+        title,
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         '.include "adc.spice"',
-        f".param period={period} warmup={warmup} conversions={conversions} vlow={low:.9f} vhigh={high:.9f}",
+        parameters,
         body,
         ".end",
     ]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
+
+
+def slice_deck(folder, period, warmup, low, high, conversions):
+    """The ramp bench of benches/ramp_run.inc for one slice."""
+    write_deck(folder, f"* ramp slice from {low:.6f} V to {high:.6f} V",
+               f".param period={period} warmup={warmup} conversions={conversions} vlow={low:.9f} vhigh={high:.9f}",
+               bench_body())
 
 
 def collect(folder, returncode, warmup, conversions):
@@ -97,6 +108,19 @@ def gather(finished, warmup, conversions):
     return vin, ideal, code, float(np.mean(power)), max(seconds)
 
 
+COUNTS = {"time_points": "Transient timepoints", "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
+
+
+def slice_counts(folder):
+    """Elapsed seconds and ngspice's counts of one finished slice, None where its log lacks one."""
+    text = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
+    counts = {}
+    for name, label in {"elapsed_s": "Total elapsed time (seconds)", **COUNTS}.items():
+        found = re.search(rf"(?m)^{re.escape(label)} = +([0-9.]+)", text)
+        counts[name] = float(found[1]) if found else None
+    return counts
+
+
 def run_decks(folders, warmup, conversions):
     """Run the slices' decks side by side and gather the whole ramp."""
     jobs = []
@@ -133,6 +157,10 @@ def main(argv=None):
         print(f"ramp_slices: {problem}", file=sys.stderr)
         return 1
 
+    # A slice that runs long is explained by its counts, not by its seconds alone.
+    for index in range(arguments.slices):
+        counts = slice_counts(run_folder / f"slice{index}")
+        print(f"slice {index}: " + ", ".join(f"{name} {value:.0f}" for name, value in counts.items() if value is not None))
     ramp_error.report(vin, ideal, code)
     print(f"power_mw = {power:.4f}")
     print(f"slice_elapsed_s = {seconds:.0f}")

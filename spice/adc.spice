@@ -10,14 +10,14 @@ xbias IBIAS VBN VCMI VDD VSS VBP VCP VCN VBN_OTA VBCM bias
 
 * CLOCK AND PHASES
 xclock CLK CLKI VDD VSS clock_buffer
-xphase TRACK STRC AMP STRF PH1 PH1B PH1E PH1EB AMPR AMPRB AMPS AMPSB PA PAB PT PTB PTRB PARB STRCO STRFO VDD VSS phase_driver
+xphase TRACK STRC AMP STRF PH1 PH1B PH1E PH1EB PH2 PH2B AMPR AMPRB AMPS AMPSB PA PAB PT PTB PTRB PARB STRCO STRFO VDD VSS phase_driver
 
 * SAMPLER
 xbootp VINP BUSP PH1 PH1B VDD VSS bootstrap
 xbootn VINN BUSN PH1 PH1B VDD VSS bootstrap
 
 * RESIDUE PATH
-xresidue BUSP BUSN T2 T6 T10 T14 T18 T22 T26 T30 VCMI VCM PH1E PH1EB PH1 PH1B AMPR AMPRB AMPS AMPSB
+xresidue BUSP BUSN T2 T6 T10 T14 T18 T22 T26 T30 VCMI VCM PH1E PH1EB PH1 PH1B PH2 PH2B AMPR AMPRB AMPS AMPSB
 + SELIN0 SELIN1 SELIN2 SELIN3 SELIN4 SELIN5 SELIN6 SELIN7 RESP RESN VBP VCP VCN VBN_OTA VBCM VDD VSS residue_path
 
 * COARSE FLASH
@@ -155,4 +155,6 @@ cwph1 PH1 VSS 20f
 cwph1b PH1B VSS 20f
 cwph1e PH1E VSS 20f
 cwph1eb PH1EB VSS 20f
+cwph2 PH2 VSS 50f
+cwph2b PH2B VSS 50f
 .ends

@@ -67,3 +67,17 @@ def test_collect_fails_without_data(tmp_path):
     (tmp_path / "ramp.dat").unlink()
     with pytest.raises(ramp_error.MeasureError):
         ramp_slices.collect(tmp_path, 0, 2, 28)
+
+
+def test_slice_counts_read_from_the_log(tmp_path):
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 812.4 \n\nTransient timepoints = 16211\n\n"
+                                      "Rejected timepoints = 371\n\nTransient iterations = 66890\n")
+    counts = ramp_slices.slice_counts(tmp_path)
+    assert counts == {"elapsed_s": 812.4, "time_points": 16211, "rejected": 371, "iterations": 66890}
+
+
+def test_slice_counts_missing_are_none(tmp_path):
+    assert set(ramp_slices.slice_counts(tmp_path).values()) == {None}
+    (tmp_path / "run.log").write_text("Transient timepoints = 120\n")
+    counts = ramp_slices.slice_counts(tmp_path)
+    assert counts["time_points"] == 120 and counts["rejected"] is None
