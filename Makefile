@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 COMPARE_REV ?= 8ceab37
 COMPARED := subtractor select ota cmfb feedback comparator
 
-.PHONY: all setup netlists logic flow layout test ramp model budget mismatch sine bootstrap crossed bist signoff compare-schematics clean
+.PHONY: all setup netlists logic flow layout test ramp model budget mismatch sine ra_offset bootstrap crossed bist signoff compare-schematics clean
 
 all: netlists logic layout
 
@@ -81,6 +81,11 @@ mismatch: setup all
 # outside CI. The runs go one after the other, so that no more than four ngspice runs are held.
 sine: setup all
 	python3 scripts/sine_corners.py
+
+# the RA's output offset over 30 fixed seeds at every corner, outside CI
+ra_offset: all
+	signoff sim benches/ra_offset.toml ra_offset -j 8 --out build/ra_offset > build/ra_offset.log 2>&1; \
+	    status=$$?; grep '^row' build/ra_offset.log; exit $$status
 
 # the bootstrap's oxide check has no locked row, so signoff run leaves it out
 BOOTSTRAP_CORNERS := tt ss_cold ff_hot

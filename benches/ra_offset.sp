@@ -3,7 +3,9 @@
 
 .param period=100n
 .param tclk={period/4}
-.param conversions=3
+* From a cold start the store converges by about half a conversion at ss_cold on the extraction,
+* so four conversions come before the one that is read.
+.param conversions=5
 .param tstop={conversions*period}
 
 * SUPPLY, REFERENCES AND BIAS
@@ -63,7 +65,7 @@ let res = v(resp) - v(resn)
 let ideal = 4*((v(vinp) - v(vinn)) - (v(t14) - v(t18)))
 
 * end of the last AMP, 58 ns after residue select
-meas tran tsel when v(amps)=0.9 rise=3
+meas tran tsel when v(amps)=0.9 rise=5
 let tend = tsel + 58n
 meas tran residue_v find res at=$&tend
 meas tran ideal_v find ideal at=$&tend

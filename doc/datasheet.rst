@@ -6,12 +6,16 @@ at 1.8 V. Eight switched-capacitor subtractors sample the input and their own su
 at the sampling instant, while the coarse flash decides, so the residue amplifier only waits for
 the select switch and gets 48 ns of the 100 ns period to settle.
 
-Every figure below comes from ``.ci/run`` on a clean clone at commit 4862347, which ran
-``signoff run`` on ``signoff/adc.toml`` and ``signoff/residue_path.toml`` (both ``SIGNOFF PASS``;
-the final run, at 79c7b27, gave the same figures), unless it names another run. The residue path is its Magic extraction (capacitance only) in every bench that holds it, and
+Every figure below comes from ``.ci/run`` on a clean clone at commit d0b7c8d, which ran
+``signoff run`` on ``signoff/adc.toml`` and ``signoff/residue_path.toml``, unless it names another
+run. The residue path is its Magic extraction (capacitance only) in every bench that holds it, and
 the rest of the converter is the schematic with junction areas and estimated wire loads. Model
 figures come from the real-number model with parameters from those benches' block runs at the
-same corner. Every row is met.
+same corner. The residue path's configuration ended ``SIGNOFF PASS``. The converter's ended
+``SIGNOFF FAIL``: the start-up run at ff_hot and the logic's flow did not finish within their
+time-outs, and the RA's output offset bench read 7.52 mV at ss_cold against 7.5 mV before its
+offset store had converged (README, "Results"). Where a row below shows no figure of that run, the
+figure of the first circuit's run at 4862347 is given and says so.
 
 Performance
 -----------
@@ -39,13 +43,13 @@ Performance
      - schematic, extracted residue path
    * - worst transition shift seen on the ramp
      - none
-     - 0.10 LSB
-     - 0.085 LSB
-     - 0.21 LSB
+     - 0.32 LSB
+     - 0.28 LSB
+     - 0.51 LSB
      - schematic, extracted residue path
    * - total power at 10 MS/s
      - at most 8 mW
-     - 2.380 mW
+     - 2.446 mW
      - -
      - -
      - schematic, extracted residue path
@@ -53,55 +57,55 @@ Performance
      - at most 10
      - 2
      - 2
-     - 2
+     - not finished
      - schematic, extracted residue path
    * - residue error 40 ns after select
      - at most 10 mV
-     - 4.90 mV
-     - 4.24 mV
-     - 8.29 mV
+     - 1.28 mV
+     - 0.49 mV
+     - 2.84 mV
      - extracted residue path
    * - RA differential phase margin
      - at least 60 deg
-     - 96.50 deg
-     - 117.07 deg
-     - 92.27 deg
+     - 95.65 deg
+     - 115.47 deg
+     - 90.88 deg
      - schematic
    * - RA common-mode phase margin
      - at least 60 deg
-     - 68.64 deg
-     - 71.82 deg
-     - 68.82 deg
+     - 71.25 deg
+     - 74.22 deg
+     - 71.40 deg
      - schematic
    * - OTA DC gain (design target)
      - at least 66 dB
+     - 65.9 dB
      - 66.6 dB
-     - 67.4 dB
-     - 64.5 dB
+     - 63.9 dB
      - schematic
    * - fine comparator offset sigma, 30 samples
      - at most 5 mV
      - 1.36 mV
-     - -
-     - -
+     - 2.01 mV
+     - 1.64 mV
      - schematic
    * - DNL, worst of 30 mismatch draws
      - at most 0.5 LSB
-     - 0.328 LSB
-     - 0.313 LSB
-     - 0.359 LSB
+     - 0.372 LSB
+     - 0.404 LSB
+     - 0.482 LSB
      - model
    * - INL, worst of 30 mismatch draws
      - at most 0.75 LSB
-     - 0.319 LSB
-     - 0.438 LSB
-     - 0.328 LSB
+     - 0.305 LSB
+     - 0.375 LSB
+     - 0.364 LSB
      - model
    * - SNDR, full-scale 3.0 MHz sine, worst of 30 draws
      - at least 40 dB
-     - 41.31 dB
-     - 40.14 dB
-     - 41.01 dB
+     - 43.47 dB
+     - 43.46 dB
+     - 43.16 dB
      - model
    * - model against transistors on the typical ramp
      - at most 1 LSB
@@ -117,19 +121,19 @@ Performance
      - RTL in Icarus
    * - logic's route violations after the stock OpenROAD flow
      - 0
-     - 0
+     - 0 (run at 4862347; not finished at d0b7c8d)
      - -
      - -
      - OpenROAD, sky130hd
    * - setup and hold slack, slow Liberty (ss, 1.60 V, -40 C), 5 % derate
      - at least 0 ns
-     - 0.060, 0.466 ns
+     - 0.060, 0.466 ns (run at 4862347; not finished at d0b7c8d)
      - -
      - -
      - OpenROAD, sky130hd
    * - setup and hold slack, fast Liberty (ff, 1.95 V, -40 C), 5 % derate
      - at least 0 ns
-     - 1.633, 0.098 ns
+     - 1.633, 0.098 ns (run at 4862347; not finished at d0b7c8d)
      - -
      - -
      - OpenROAD, sky130hd
@@ -140,13 +144,13 @@ Performance
      - -
      - OpenSTA on the routed logic
 
-In the same run ``make bootstrap`` kept the bootstrap's main switch under its oxide limit at every
-corner (largest gate-source voltage 1.694 V at tt, 1.538 V at ss_cold and 1.840 V at ff_hot,
-against the corner's supply or 1.95 V). The OTA's DC gain at ff_hot is under its 66 dB design
-target, which no locked row holds. The converter with its logic draws 3.49 mW at tt (2.380 mW of
-transistors and 1.107 mW of logic). The crossed corners are in ``doc/crossed_corners.rst``, and
-the mismatch ramp, which missed 1 LSB on two of three seeds before the ladders and the comparator
-changed, is in the README.
+``make bootstrap`` on the work tree of d0b7c8d (schematic) kept the bootstrap's main switch
+under its oxide limit at every corner (largest gate-source voltage 1.711 V at tt, 1.553 V at
+ss_cold and 1.851 V at ff_hot), and gave a third harmonic of -69.6, -57.9 and -83.4 dBc at 3 MHz
+through the bootstrap, bus and bus switches. The RA's output offset over 30 samples was 1.01 mV at
+tt and 1.32 mV at ff_hot on the extraction. The OTA's DC gain at ff_hot is under its 66 dB design
+target, which no locked row holds. The plots below, except the layout's, come from the run at
+4862347 of the first circuit and have not been made again.
 
 .. image:: plots/ramp_tt.png
 
@@ -169,11 +173,12 @@ DNL and INL of the model's worst draw at its worst corner, and the spectrum of i
 Residue path layout
 -------------------
 
-The residue path is one Magic cell of 473.5 x 223.3 um, drawn by ``layout/residue_path.tcl``. It is
-DRC clean (KLayout deck and Magic full rules) and LVS-matched, and its extraction holds 3.76 pF of
-wiring capacitance (37 and 35 fF on the summing nodes, 86 and 84 fF on the RA outputs). The Cs, Cr
-and Cf units share one MIM array with a dummy column at each end, and the OTA's input pair and
-current sources are interdigitated.
+The residue path is one Magic cell of 281.3 x 202.3 um (57,243 um2), drawn by
+``layout/residue_path.tcl``. It is DRC clean (KLayout deck and Magic full rules) and LVS-matched,
+and its extraction holds 3.51 pF of wiring capacitance. The Cs and Cf units share one MIM array with
+the CMFB and hold capacitors and a dummy column at each end, the OTA's input pair, auxiliary pair
+and current sources are interdigitated, and the offset store's gates have cross-connected off
+copies that cancel their coupling into the held auxiliary inputs.
 
 .. image:: plots/residue_path_layout.png
 
@@ -189,16 +194,20 @@ a conversion at 10 MS/s.
    * - Time (ns)
      - Event
    * - 0
-     - AMP falls, then TRACK rises. The bus tracks the input, Cr sits on its taps, the inner nodes
-       sit at VCMI, and the coarse comparators see the input.
+     - AMP falls, then TRACK rises. PH2 takes the outer plates off their taps, then PH1 puts them
+       on the bus, which tracks the input. The output short clears the last residue, and from
+       the rise of PH1E the inner nodes sit at VCMI and the offset store holds the RA outputs on
+       the OTA's auxiliary inputs. The coarse comparators see the input.
    * - 25
-     - TRACK falls. PH1E releases the inner nodes (the sampling instant), and PH1 opens the
-       bootstraps and tap switches 0.7 ns later.
+     - TRACK falls. PH1E releases the inner nodes (the sampling instant) and ends the store, PH1
+       opens the bootstraps and bus switches 0.7 ns later, and PH2 then puts every outer plate on
+       its tap.
    * - 25.5
      - The coarse comparators are strobed.
    * - 37.5
-     - The logic registers the coarse thermometer and raises AMP and one SEL. The RA reset opens,
-       and 1.6 ns later the bus and Cr shorts close and the selected subtractor joins the RA.
+     - The logic registers the coarse thermometer and raises AMP and one SEL. The RA reset and
+       the output short open, and 1.6 ns later the selected subtractor joins the summing nodes and
+       Cf's output plates leave VCM for the RA outputs.
    * - 87.5
      - The fine comparators are strobed.
    * - 100
@@ -223,40 +232,47 @@ Blocks
    * - ladder
      - 32 res_high_po
      - 1
-     - segments of about 425 ohm (4 um wide) between VREFN and VREFP, taps for the subtractors;
-       the four outside T2..T30 are 3.525 um long, and the inner ones lengthen from 3.995 to
-       4.09 um towards the middle, so that each subtractor's tap pair carries its residue offset
-       (design notes, "Model and error budget")
+     - 32 equal 4 x 4 um segments of about 425 ohm between VREFN and VREFP, taps for the
+       subtractors
    * - flash_ladder
      - 32 res_high_po
      - 1
-     - 4 x 16 um segments of about 1.4 kohm, taps for both flashes, so that the fine flash's kick
-       stays off the subtractor taps; the two end segments are 4 x 18.6 um, so the fine thresholds
-       span 1 % less, as the RA's gain does
+     - 32 equal 4 x 16 um segments of about 1.6 kohm, taps for both flashes, so that the fine
+       flash's kick stays off the subtractor taps
    * - bootstrap
-     - 26 MOS, 11 MIM units
+     - 26 MOS, 13 MIM units
      - 2
-     - nfet_01v8 main switch (8/0.15), transmission gate that starts the bus before the boost
+     - nfet_01v8 main switch (12/0.15) on a 10-unit boost capacitor, transmission gate that starts
+       the bus before the boost
    * - subtractor
-     - 10 MOS, 16 MIM units
+     - 12 MOS, 8 MIM units
      - 8
-     - Cs = Cr = 200 fF a side, inner nodes at VCMI in TRACK
+     - Cs = 200 fF a side, inner node at VCMI in TRACK, outer plate on the bus through a
+       transmission gate (PH1) and on its tap through another (PH2)
    * - select
      - 48 MOS
      - 1
      - SEL gated by the late AMP phase
    * - ota
-     - 13 MOS
+     - 18 MOS
      - 1
-     - folded cascode, low-Vt PMOS pair, 290 uA tail
+     - folded cascode, low-Vt PMOS pair, 290 uA tail, auxiliary low-Vt NMOS pair on an 18 uA tail
+       at the folding nodes for the stored offset
    * - cmfb
      - 16 MOS, 4 MIM
      - 1
      - switched capacitor, 50 fF sense and 100 fF refresh a side
    * - feedback
-     - 8 MOS, 2 MIM
+     - 10 MOS, 2 MIM
      - 1
-     - Cf = 50 fF, reset of the summing nodes to VCMI and the outputs to VCM
+     - Cf = 50 fF, summing nodes reset to VCMI and Cf's output plates to VCM, which join the RA
+       outputs in AMP
+   * - offset_store
+     - 16 MOS, 4 MIM units
+     - 1
+     - store gates from the RA outputs to the auxiliary inputs while PH1E is high, 100 fF hold
+       capacitors, off copies of the store gates that cancel their coupling, output short on the
+       NOR of AMPS and PH1E
    * - comparator
      - 26 MOS, 2 MIM, 2 res_high_po
      - 38
@@ -267,12 +283,12 @@ Blocks
      - 1
      - mirrors the 20 uA IBIAS, makes VCMI from 40 uA in a resistor
    * - clock_buffer, phase_driver
-     - 4 and 106 MOS
+     - 4 and 118 MOS
      - 1 each
      - break-before-make phases with 1.2 ns and 1.6 ns delays, comparator resets 1.2 ns ahead of
-       their tap switches
+       their tap switches, PH2 from TRACK and a copy of PH1 taken back from the PH1B line
 
-The converter holds about 1,300 MOSFETs. The logic (phases, ones counts, one-hot select,
+The converter holds about 1,380 MOSFETs. The logic (phases, ones counts, one-hot select,
 correction and output register) is synthesisable SystemVerilog that runs in ngspice through
 d_cosim and Icarus.
 
@@ -296,8 +312,9 @@ The bench ``model`` (``scripts/model_bench.py``) takes every parameter from its 
 the corner that signoff sets (``scripts/model_params.py``): an operating point of both ladders, the
 extracted residue path on its real phases with the fine flash as load (two inputs in each of the
 eight ranges, from a settled state), the comparator's offset search and three ``.noise`` runs.
-The sigmas come from fixed-seed mismatch runs of the same blocks: 20 of the ladders, 8 of the
-comparator (pairs 1, 16 and 31) and 3 of the residue path (ranges 0, 2, 5 and 7). The residue
+The sigmas come from fixed-seed mismatch runs of the same blocks: 30 of the ladders, 10 of the
+comparator (pairs 1, 16 and 31, so 30 comparators) and 30 of the residue path (ranges 0 and 7, each
+after one conversion of settling from the nominal state). The residue
 path's mismatch runs load the RA with the fine flash's input capacitance (340 fF a side) instead
 of its 31 comparators, and are taken against a nominal run with the same load. The model then
 converts a slow ramp of 64 hits a code that over-ranges both ends by 8 LSB and a coherent 3.0 MHz
@@ -316,59 +333,58 @@ files in ``build/model``.
      - ff_hot
      - Unit
    * - residue gain, ranges 0 to 7
-     - 3.964 to 3.975
-     - 3.958 to 3.972
-     - 3.950 to 3.959
+     - 3.967 to 3.980
+     - 3.966 to 3.977
+     - 3.961 to 3.975
      - 
    * - residue offset at the RA output, range 0 / 3 / 4 / 7
-     - -11.8 / -3.0 / +6.0 / +18.1
-     - -15.0 / -8.2 / +8.1 / +17.4
-     - -11.3 / -2.5 / +8.1 / +21.5
+     - -2.6 / -2.6 / +3.9 / +1.6
+     - -2.3 / -2.4 / +3.1 / +1.1
+     - -4.1 / -3.4 / +5.4 / +3.3
      - mV
    * - residue still missing at the fine strobe
-     - 0.18 to 0.30
-     - 0.41 to 0.53
-     - 0.48 to 0.65
+     - -0.03 to 0.00
+     - 0.03 to 0.06
+     - 0.18 to 0.21
      - %
    * - ladder segment sigma, subtractor / flash ladder
-     - 0.73 / 0.30
-     - 0.73 / 0.30
-     - 0.72 / 0.30
+     - 0.74 / 0.30
+     - 0.75 / 0.30
+     - 0.74 / 0.30
      - %
    * - comparator offset, mean / sigma
-     - -0.05 / 1.35
-     - -0.01 / 1.85
-     - -0.13 / 1.61
+     - -0.05 / 1.29
+     - -0.01 / 1.97
+     - -0.13 / 1.54
      - mV
    * - RA offset sigma at its output, common to the ranges / per range
-     - 27.4 / 1.1
-     - 31.6 / 2.0
-     - 28.3 / 1.3
+     - 0.85 / 0.68
+     - 0.87 / 0.60
+     - 1.13 / 0.79
      - mV
    * - residue gain sigma
-     - 0.072
-     - 0.128
+     - 0.084
+     - 0.231
      - 0.108
      - %
    * - noise: sampled (input), RA (output), comparator (input), rms
-     - 0.24, 0.92, 0.56
-     - 0.21, 0.85, 0.55
-     - 0.28, 1.06, 0.66
+     - 0.17, 0.74, 0.56
+     - 0.14, 0.69, 0.55
+     - 0.20, 0.87, 0.66
      - mV
 
-The residue gain is 0.6 to 1.3 % under 4, from the OTA's finite gain and the summing-node
-parasitics, and the range offsets grow with the tap pair, because the subtractors weigh their
-reference about 0.75 % short of the input. The ladders' end segments take both out to first order:
-the subtractor taps T2..T30 span 0.9 % more than 28 segments, and the fine taps T1..T31 1 % less
-than 30. The range offsets also step between ranges 3 and 4, where the Cr plates of a side swap
-between T14 and T18: they follow the sign of the tap pair. The subtractor ladder's inner segments
-lengthen towards the middle, so that each tap pair carries the mean over the three corners of its
-subtractor's offset referred to the input, and the steps left between ranges are 0.11 LSB at most.
-What is left is the RA's own offset, common to every range. The noise figures are estimates from ``.noise`` and add to
-about 0.37 mV rms at the input at tt.
+The residue gain is 0.5 to 1 % under 4, from the OTA's finite gain and the summing-node
+parasitics, and both ladders have equal segments. The RA's offset is stored in every reset, so what
+is common to the ranges falls from 27 to 32 mV in the first circuit to about 1 mV. On the
+extraction the range offsets step by 6.5 to 8.8 mV between ranges 3 and 4, which sets the worst
+DNL (README, "Results"). The noise figures are estimates from ``.noise``. The sigmas come from 30
+samples each (the bench prints the counts).
 
 Error budget
 ------------
+
+The table below is the first circuit's (sign-off run at 4862347), with Cr in every subtractor and
+the RA's offset not stored. ``make budget`` has not been run on the second revision.
 
 .. list-table:: Error budget at ss_cold, the model's worst corner (DNL and INL in LSB)
    :header-rows: 1

@@ -379,6 +379,16 @@ Second revision
   0.21 ns before the 1.15 pF PH1B line crossed mid-rail, so the bus switches' p halves still
   conducted. PH1 is now rebuilt from PH1B for the NOR, and the phases bench gives gaps of at least
   0.31 ns at every corner.
+- **RA offset read before the store had converged.** The clean-clone sign-off at d0b7c8d gave the
+  RA's output offset a sigma of 7.52 mV at ss_cold on the extraction (samples from -22.4 to
+  +11.9 mV), against 0.92 mV on the schematic and about 1 mV at tt and ff_hot. The bench read the
+  third conversion from a cold start, and at ss_cold on the extraction the store converges by about
+  half each conversion: one sample read -12.6 mV at the third conversion, -2.1, -1.1 and -0.6 mV at
+  the next three. The bench now reads the fifth. The model bench's residue runs, which settle from
+  the nominal state, gave 0.87 mV there in the same run.
+- **Start-up and flow over their time-outs in CI.** With about twenty ngspice runs on 8 cores the
+  start-up run at ff_hot was not done after 60 minutes, nor the flow after 25. The converter's
+  configuration now doubles every time-out.
 - **Flash taps read at the wrong instant.** Read when PT falls, the flash tap pairs were 1.5 LSB off
   their values late in AMP. On that edge the fine comparators leave their taps and the coarse
   comparators move onto theirs. The fine thresholds are stored earlier, when PTRB opens the inner

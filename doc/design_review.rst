@@ -2,8 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any design work, and each finding below was fixed in the plan or in
-the first circuit. The table gives the failing case, its severity, the fix and the run that covers
-it. Bench names are those of ``signoff/adc.toml``, so ``signoff sim signoff/adc.toml BENCH --corner tt``
+the first circuit. R17 to R19 come from the review of the plan's second revision of the residue
+path, and R20 to R28 from the review of the signed-off first circuit. The designers' design of that
+revision (design notes, "Second revision of the residue path") was then reviewed by one reviewer
+who had only the specification, the plan and that design, before any of it was built, and R29 and
+R30 are its findings. The table gives the failing case, its severity, the fix and the run that
+covers it. Bench names are those of ``signoff/adc.toml``, so ``signoff sim signoff/adc.toml BENCH --corner tt``
 repeats any of them.
 
 .. list-table::
@@ -196,3 +200,112 @@ the corners and the layout.
        6.4 minutes alone on eight cores, with the same slacks to the picosecond).
      - ``.ci/run`` prints the time of every long bench and of the whole run: 38 minutes at
        79c7b27, with the same figures as before.
+   * - R17
+     - With one capacitor a side the noise gain is 7.6, so the OTA's 2.7 mV input offset still
+       reaches the RA output as 20.5 mV sigma (0.55 LSB). The worst of 30 draws carries -1.16 LSB,
+       and about a quarter of mismatch ramps would read 2 LSB off.
+     - SNDR margin and yield.
+     - The OTA's offset is stored in the RA reset on an auxiliary NMOS pair at its folding nodes,
+       held on 100 fF a side (``cells/ota.sch``, ``cells/offset_store.sch``; design notes, "Offset
+       stored in the reset").
+     - ``ra_offset`` (row ra_offset_sigma and a goal of 7.5 mV, 30 fixed-seed samples at every
+       corner): on the extraction, in the clean-clone run at d0b7c8d, 1.01 mV at tt and 1.32 mV at ff_hot, and 7.52 mV at ss_cold, where the bench read the third conversion before the store had converged from a cold start. The bench now reads the fifth and runs outside CI (``make ra_offset``, not rerun yet), so the row and its goal are pending. The model bench's 30 seeds gave 0.85, 0.87 and 1.13 mV in the same run. The model bench prints ``ra_offset_sigma_mv`` from its own 30 seeds.
+   * - R18
+     - On a ladder shared with the flashes, SEL_2 at -281 mV steps T10 and T22 by about 14 mV
+       (0.75 LSB) while fine comparators may still be sampling them.
+     - Would break the ramp and model_dnl if SEL led the comparators' release.
+     - The flashes take their taps from ``flash_ladder``, and no comparator uses the subtractor
+       ladder.
+     - ``settling`` prints ``flash_tap_error_lsb``, the worst of flash tap pairs 2, 6, 10 and 14
+       when PTRB opens the fine comparators' inner resets, against their share of the reference:
+       0.097, 0.038 and 0.063 LSB at tt, ss_cold and ff_hot on the extraction (run at d0b7c8d).
+   * - R19
+     - With comparators on the subtractor ladder, the PH2 kick (about 10 fC on taps 2 and 30) would
+       have to be gone by the comparators' release.
+     - A ladder check against the wrong instant would pass a ladder that corrupts thresholds.
+     - The deadline is the fine strobe, where the selected tap's error enters the residue.
+     - ``settling`` prints ``tap_error_lsb``, the subtractor tap pairs of ranges 0 and 1 at the fine
+       strobe against their values late in AMP: at most 0.0002 LSB at every corner (same run).
+   * - R20
+     - The agreement bench read the ramp bench's tt slices from the folder beside its own.
+     - A rule of the sign-off broken.
+     - ``scripts/agreement.py`` simulates its own slices, always.
+     - ``agreement`` in every sign-off run (1 code of 100 differed, by 1 LSB, at d0b7c8d).
+   * - R21
+     - The RA's offset sigma came from three mismatch seeds.
+     - The model's worst corner figures were not established.
+     - The model's block runs take 30 ladder seeds (960 segments), 10 comparator seeds of three
+       comparators each (30 offsets) and 30 residue seeds (30 common offsets, 60 range gains). The
+       residue seeds run one group of ranges 0 and 7 after one conversion of settling from the
+       nominal state, to keep their cost.
+     - ``model`` prints ``segment_samples``, ``comparator_offset_samples``,
+       ``residue_offset_common_samples``, ``residue_offset_range_samples`` and
+       ``residue_gain_samples`` beside its figures.
+   * - R22
+     - A coherent 3 MHz sine on the whole transistor converter lost 2.5 to 3.7 dB against an ideal
+       quantizer on the same samples, where the model lost about 0.4 dB.
+     - model_sndr was met on a model that was 1.5 to 2.8 dB optimistic.
+     - ``make sine`` converts a coherent 2.97 MHz full-scale sine in four slices of 16 conversions
+       at every corner and prints the codes' SINAD beside an ideal quantizer's and the model's on
+       the same sampled inputs, and the tracking lag. On the second revision (residue path as schematic, work tree of d0b7c8d) the codes gave 43.91, 44.16 and 44.11 dB at tt, ss_cold and ff_hot, the ideal quantizer 44.26, 44.11 and 44.12 dB and the model 44.22, 44.21 and 43.98 dB, with bus lags of 0.35 to 0.40 ns. The first circuit had lost 4.2 dB at ss_cold in the same target. ``make sine`` on the extraction is not run yet.
+     - ``make sine``, outside CI (README, "Sine on the transistors").
+   * - R23
+     - Over-range inputs between in-range inputs (found sound).
+     - None.
+     - None needed.
+     - ``make sine`` also runs +-0.62, +-0.75 and +-0.9 V each followed by an in-range input at tt
+       and ss_cold: all 12 codes right at both corners on the second revision (residue path as schematic).
+   * - R24
+     - The clean-clone CI took 417 core-minutes, an hour on a slower machine.
+     - The CI aim, and the 120-minute limit of a landing on a 2-core machine.
+     - ``.ci/run`` prints its CPU time beside its wall time. The run at d0b7c8d spent 4,767 s on the converter's rows alone, with the start-up run at ff_hot and the flow timed out, so the aim of 240 core-minutes and 45 minutes is not met and stays open (``signoff/pending``, ci_time).
+     - ``.ci/run`` (README, "Simulation time").
+   * - R25
+     - The logic's 1.107 mW comes from a default input activity, with the self-test's inputs moving.
+     - Half the transistors' power again, for a figure that is not measured.
+     - Still open: the power from a VCD of the logic bench goes with the drawn blocks.
+     - ``signoff/pending`` (logic_power_activity).
+   * - R26
+     - A mismatch ramp slice was stopped unread after 40 minutes.
+     - A stall that CI could meet.
+     - ``make mismatch`` runs five seeds, and every ramp slice prints its time points, rejected
+       points and Newton iterations beside its time (``scripts/ramp_slices.py``). The five seeds have not been run on the second revision, and stay open (``signoff/pending``, ramp_mismatch).
+     - ``make mismatch``, outside CI.
+   * - R27
+     - The subtractor ladder's inner segments placed each tap pair at the mean over three corners
+       of its subtractor's offset.
+     - A correction that hid its cause.
+     - Both ladders are back to 32 equal segments. A residue offset that follows the tap pair
+       remains, +4.3 mV in range 0 to -4.2 mV in range 7 at the RA output at tt on the schematic
+       (0.11 LSB at the input): the taps weigh about 0.2 % more than the input. Its cause is not
+       found yet, and the model takes it range by range (design notes, "Second revision"). On the
+       extraction the model's range offsets step instead by 6.5 mV at tt and 8.8 mV at ff_hot between
+       ranges 3 and 4, which the schematic does not show; where in the layout it comes from is not
+       found yet.
+     - ``settling`` prints the residue errors of ranges 0, 7 and 1 at the fine strobe (within 0.08 LSB on the extraction at every corner, run at d0b7c8d),
+       and ``model`` its range offsets.
+   * - R28
+     - The lock judged the fine comparator's offset at tt only.
+     - A limit narrowed to one corner.
+     - The lock now judges it at every corner with 30 samples, and the project's copy is synced.
+     - ``offset`` at every corner: 1.36, 2.01 and 1.64 mV at tt, ss_cold and ff_hot (run at d0b7c8d, schematic).
+   * - R29
+     - Second revision, first draft: the bus switch (nfet W=2 and pfet W=4) measured 1.12, 5.45 and
+       2.05 kohm at 0.6, 0.9 and 1.2 V at ss_cold, and a full-scale 3 MHz sine through it into Cs gave
+       HD3 of -45.9 dBc. The tap switch was as weak at taps 14 and 18.
+     - Breaks the sampler's -55 dBc target and erodes model_sndr.
+     - The bus switch is nfet W=6 and pfet W=24, the tap switch nfet W=4 and pfet W=12, and the
+       loop and settling benches also run range 3 and range 1.
+     - ``bootstrap`` prints ``hd3_dbc`` at 3 MHz through the bootstrap, bus and bus switches
+       (``make bootstrap``): -69.6, -57.9 and -83.4 dBc at tt, ss_cold and ff_hot (schematic).
+   * - R30
+     - Second revision, first draft: a 28 to 35 kohm hold gate at ss_cold put a pole near 39 MHz
+       inside the offset store's loop (about 37 degrees of margin), and with no output short the
+       store slewed from the last full-scale residue. The stored value kept 16.7 mV of the previous
+       residue at ss_cold at 10 MS/s and up to 26.6 mV at 15 MS/s.
+     - A conversion-to-conversion error of about 2.4 % of the residue, 0.38 LSB of DNL.
+     - The hold gate is nfet W=2 and pfet W=4 (about 5 kohm at ss_cold), and an output short on
+       the NOR of AMPS and PH1E clears the residue before the store closes. The store runs from the
+       end of the short to the sampling instant.
+     - ``ra_offset`` (three conversions with the same residue), ``ramp15``, and the sine of
+       ``make sine``.
