@@ -144,7 +144,7 @@ Performance
      - -
      - OpenSTA on the routed logic
 
-``make bootstrap`` on the work tree of d0b7c8d (schematic) kept the bootstrap's main switch
+``make bootstrap`` in the same run (schematic) kept the bootstrap's main switch
 under its oxide limit at every corner (largest gate-source voltage 1.711 V at tt, 1.553 V at
 ss_cold and 1.851 V at ff_hot), and gave a third harmonic of -69.6, -57.9 and -83.4 dBc at 3 MHz
 through the bootstrap, bus and bus switches. The RA's output offset over 30 samples was 1.01 mV at

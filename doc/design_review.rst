@@ -258,7 +258,7 @@ the corners and the layout.
    * - R24
      - The clean-clone CI took 417 core-minutes, an hour on a slower machine.
      - The CI aim, and the 120-minute limit of a landing on a 2-core machine.
-     - ``.ci/run`` prints its CPU time beside its wall time. The run at d0b7c8d spent 4,767 s on the converter's rows alone, with the start-up run at ff_hot and the flow timed out, so the aim of 240 core-minutes and 45 minutes is not met and stays open (``signoff/pending``, ci_time).
+     - ``.ci/run`` prints its CPU time beside its wall time. The run at d0b7c8d took 5,981 s and 707 core-minutes, with the start-up run at ff_hot and the flow timed out, so the aim of 240 core-minutes and 45 minutes is not met and stays open (``signoff/pending``, ci_time).
      - ``.ci/run`` (README, "Simulation time").
    * - R25
      - The logic's 1.107 mW comes from a default input activity, with the self-test's inputs moving.

@@ -46,7 +46,7 @@ whole again before it was submitted:
   at the sixth. The bench now reads the fifth conversion, and it runs outside CI (`make
   ra_offset`) to keep CI's time, so that row and its goal are not in `signoff/adc.toml` any more
   (`signoff/pending`, ra_offset_goal).
-- The faults were not run, since the rows had failed.
+- Its three planted faults were all caught (1,035 s).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -95,9 +95,10 @@ Beside the rows:
   within 0.0002 LSB of their values late in AMP. The inner nodes stay between 0.015 and 1.13 V.
 - The OTA's DC gain is 65.9, 66.6 and 63.9 dB at tt, ss_cold and ff_hot (loop bench, schematic),
   and the loop's time constant 3.1, 2.3 and 3.3 ns.
-- `make bootstrap` on the work tree of d0b7c8d (schematic) kept the bootstrap's gate under its
-  oxide limit at every corner (1.711, 1.553 and 1.851 V), and its third harmonic at 3 MHz through the bus and the
-  bus switches is -69.6, -57.9 and -83.4 dBc at tt, ss_cold and ff_hot (target -55 dBc).
+- `make bootstrap` in the same run (schematic) kept the bootstrap's gate under its oxide limit at
+  every corner (1.711, 1.553 and 1.851 V). Its bench gave a third harmonic at 3 MHz through the
+  bus and the bus switches of -69.6, -57.9 and -83.4 dBc at tt, ss_cold and ff_hot (target
+  -55 dBc), and a bus time constant of 0.48, 0.57 and 0.42 ns.
 - The logic's own power from the flow (1.107 mW at tt from the run at 79c7b27, default activity,
   self-test gated) is not in the power row, which counts what runs as transistors.
 
@@ -226,8 +227,10 @@ sf crossing was not rerun).
 
 In the run at d0b7c8d the four slices of each ramp took 1,901 to 2,012 s of wall time, with about
 16,600 time points, 3,500 of them rejected, and 69,000 Newton iterations each, while about twenty
-ngspice runs shared the 8 cores. `signoff run` on `signoff/adc.toml` spent 4,767 s on its rows,
-and `.ci/run` printed its wall and CPU time at the end. That run is far over the 45 minutes aimed
+ngspice runs shared the 8 cores. `signoff run` on `signoff/adc.toml` spent 4,767 s on its rows and
+1,035 s on its planted faults, all three of which it caught. The start-up run took 3,591 s at tt
+and 1,294 s at ss_cold, and the one at ff_hot was stopped at 60 minutes. The whole `.ci/run` took
+5,981 s of wall time and 42,408 s of CPU time (707 core-minutes). That run is far over the 45 minutes aimed
 at: the agreement bench now simulates its own four slices, the offset row runs 30 samples at every
 corner, and the model's sigmas come from 30 seeds each. The time of a clean-clone run of the
 submitted commit, which drops the RA offset bench from CI, is not known yet. `signoff/pending` lists it (ci_time).
