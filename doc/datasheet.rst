@@ -147,8 +147,8 @@ Performance
 ``make bootstrap`` in the same run (schematic) kept the bootstrap's main switch
 under its oxide limit at every corner (largest gate-source voltage 1.711 V at tt, 1.553 V at
 ss_cold and 1.851 V at ff_hot), and gave a third harmonic of -69.6, -57.9 and -83.4 dBc at 3 MHz
-through the bootstrap, bus and bus switches. The RA's output offset over 30 samples was 1.01 mV at
-tt and 1.32 mV at ff_hot on the extraction. The OTA's DC gain at ff_hot is under its 66 dB design
+through the bootstrap, bus and bus switches. The RA's output offset over 30 samples on the
+extraction (``make ra_offset`` at 0361c9a) was 0.90, 0.68 and 1.28 mV at tt, ss_cold and ff_hot. The OTA's DC gain at ff_hot is under its 66 dB design
 target, which no locked row holds. The plots below, except the layout's, come from the run at
 4862347 of the first circuit and have not been made again.
 

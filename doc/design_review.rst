@@ -209,7 +209,7 @@ the corners and the layout.
        held on 100 fF a side (``cells/ota.sch``, ``cells/offset_store.sch``; design notes, "Offset
        stored in the reset").
      - ``ra_offset`` (row ra_offset_sigma and a goal of 7.5 mV, 30 fixed-seed samples at every
-       corner): on the extraction, in the clean-clone run at d0b7c8d, 1.01 mV at tt and 1.32 mV at ff_hot, and 7.52 mV at ss_cold, where the bench read the third conversion before the store had converged from a cold start. The bench now reads the fifth and runs outside CI (``make ra_offset``, not rerun yet), so the row and its goal are pending. The model bench's 30 seeds gave 0.85, 0.87 and 1.13 mV in the same run. The model bench prints ``ra_offset_sigma_mv`` from its own 30 seeds.
+       corner): on the extraction, in the clean-clone run at d0b7c8d, 1.01 mV at tt and 1.32 mV at ff_hot, and 7.52 mV at ss_cold, where the bench read the third conversion before the store had converged from a cold start. The bench now reads the fifth and runs outside CI (``make ra_offset``): 0.90, 0.68 and 1.28 mV at 0361c9a. Its goal is not in CI and is listed in ``signoff/pending``. The model bench's 30 seeds gave 0.85, 0.87 and 1.13 mV in the same run. The model bench prints ``ra_offset_sigma_mv`` from its own 30 seeds.
    * - R18
      - On a ladder shared with the flashes, SEL_2 at -281 mV steps T10 and T22 by about 14 mV
        (0.75 LSB) while fine comparators may still be sampling them.

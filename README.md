@@ -45,7 +45,7 @@ whole again before it was submitted:
   extraction, and the bench read the third conversion: one sample read -12.6 mV there and -0.58 mV
   at the sixth. The bench now reads the fifth conversion, and it runs outside CI (`make
   ra_offset`) to keep CI's time, so that row and its goal are not in `signoff/adc.toml` any more
-  (`signoff/pending`, ra_offset_goal).
+  (`signoff/pending`, ra_offset_goal). Reading the fifth conversion it gives 0.68 mV at ss_cold.
 - Its three planted faults were all caught (1,035 s).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
@@ -75,8 +75,9 @@ missing via.
 
 Beside the rows:
 
-- The RA's output offset over 30 fixed-seed samples (`ra_offset`, extracted residue path, third
-  conversion): 1.01 mV sigma at tt and 1.32 mV at ff_hot. At ss_cold see above. The first circuit
+- The RA's output offset over 30 fixed-seed samples (`make ra_offset`, extracted residue path,
+  fifth conversion, run at 0361c9a): 0.90, 0.68 and 1.28 mV sigma at tt, ss_cold and ff_hot,
+  against a goal of 7.5 mV. The first circuit
   had 27.4 mV at tt and 31.6 mV at ss_cold. The model bench's own 30 seeds, which settle from the
   nominal state, give 0.85, 0.87 and 1.13 mV at tt, ss_cold and ff_hot.
 - The worst transition shift that the ramp's codes prove (`transition_shift_lsb`) is 0.32 LSB at
