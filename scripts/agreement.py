@@ -44,10 +44,7 @@ def main(argv=None):
         decks = ramp_slices.write_decks(folder, arguments.period, arguments.slices, arguments.conversions, arguments.warmup)
         vin, ideal, transistor_codes, _, seconds = ramp_slices.run_decks(decks, arguments.warmup, arguments.conversions)
 
-        binary = model_bench.compile_model(folder)
-        parameter_file = folder / "model_tt.params"
-        model_bench.write_parameters(parameter_file, model_bench.nominal(params))
-        model_codes = model_bench.convert(binary, parameter_file, vin, folder / "model_codes.txt")
+        model_codes = model_bench.convert_nominal(folder, params, vin, "model")
         difference = differences(transistor_codes, model_codes)
     except (ramp_error.MeasureError, model_bench.ModelError, linearity.MeasureError, OSError, KeyError, ValueError) as problem:
         print(f"agreement: {problem}", file=sys.stderr)

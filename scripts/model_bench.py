@@ -160,6 +160,15 @@ def convert(binary, parameter_file, samples, codes_path):
     return codes
 
 
+def convert_nominal(folder, params, samples, name):
+    """Codes of the model at params with no mismatch for these input samples, its files in folder
+    under name (name.params, name_codes.txt)."""
+    binary = compile_model(folder)
+    parameter_file = folder / f"{name}.params"
+    write_parameters(parameter_file, nominal(params))
+    return convert(binary, parameter_file, samples, folder / f"{name}_codes.txt")
+
+
 def run_draw(binary, folder, params, seed, terms=TERMS, tag="draw"):
     """(DNL, INL, SNDR, offset, missing codes) of one draw."""
     parameter_file = folder / f"{tag}{seed}.params"
@@ -246,7 +255,7 @@ def main(argv=None):
         print(f"budget {term}: dnl {figures['dnl_lsb']:.3f} inl {figures['inl_lsb']:.3f} sndr {figures['sndr_db']:.2f}")
     seeds = params.get("mismatch_seeds", {})
     samples = {
-        "segment": len(seeds.get("ladder", [])) * 32,
+        "segment": len(seeds.get("ladder", [])) * model_params.TAPS,
         "comparator_offset": len(seeds.get("offset", [])) * len(model_params.OFFSET_PAIRS),
         "residue_offset_common": len(seeds.get("residue", [])),
         "residue_offset_range": len(seeds.get("residue", [])),

@@ -99,10 +99,7 @@ def model_codes(folder, vin):
     than four ngspice runs.
     """
     params = model_params.measure(folder / "blocks", mismatch=False, workers=4, idle=lambda: 0)
-    binary = model_bench.compile_model(folder)
-    parameter_file = folder / "model.params"
-    model_bench.write_parameters(parameter_file, model_bench.nominal(params))
-    return model_bench.convert(binary, parameter_file, vin, folder / "model_codes.txt")
+    return model_bench.convert_nominal(folder, params, vin, "model")
 
 
 def sine(folder, period, slices, warmup):
