@@ -204,6 +204,15 @@ echo "tran_out_cm_v = $&out_cm_avg"
 echo "residue_error_r0_lsb = $&residue_error_r0_lsb"
 echo "residue_error_r7_lsb = $&residue_error_r7_lsb"
 echo "residue_error_r1_lsb = $&residue_error_r1_lsb"
+* the worst of the three, which the project's residue_error row bounds
+let residue_error_lsb = abs(residue_error_r0_lsb)
+if abs(residue_error_r7_lsb) > residue_error_lsb
+  let residue_error_lsb = abs(residue_error_r7_lsb)
+end
+if abs(residue_error_r1_lsb) > residue_error_lsb
+  let residue_error_lsb = abs(residue_error_r1_lsb)
+end
+echo "residue_error_lsb = $&residue_error_lsb"
 
 * FLASH TAPS AT THE FINE COMPARATORS' RELEASE
 * The fine comparators store their thresholds when PTRB opens their inner resets, 1.2 ns ahead

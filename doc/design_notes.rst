@@ -389,6 +389,36 @@ Second revision
 - **Start-up and flow over their time-outs in CI.** With about twenty ngspice runs on 8 cores the
   start-up run at ff_hot was not done after 60 minutes, nor the flow after 25. The converter's
   configuration now doubles every time-out.
+- **CI at 707 core-minutes.** The clean-clone run at d0b7c8d spent 42,408 s of CPU. Three parts of
+  it did work that another run could do for less:
+
+  - Gear integration took about 45 % more time points than trapezoidal integration on the same
+    slice (2,861 against 1,999 on a 5-conversion slice at ss_cold) and 30 % more time. Gear had
+    been chosen when the Icarus shim printed "time reversal" at ss_cold under trapezoidal
+    integration, with the logic's outputs 10 ps after their clock. With the outputs 300 ps after
+    the clock, full 27-conversion slices under trapezoidal integration at tt, ss_cold and ff_hot
+    printed no shim error, and their codes matched those of gear but for one code on a transition
+    at ss_cold (1 against 0, both within the row). The model bench at ff_hot gave the same DNL
+    (0.4817 LSB), INL 0.373 against 0.364 LSB and SNDR 43.15 against 43.16 dB, with 1,927 s of
+    CPU against about 2,770 s under gear, and the settling bench 2.84 mV in both. Every
+    configuration now uses trapezoidal integration.
+  - The Cf fault reran the model bench at every corner (about 8,000 s of CPU) to fail model_inl.
+    The settling bench already prints the residue of ranges 0, 7 and 1 against 4 (Vin - tap); the
+    project's own row residue_error bounds its worst at 0.25 LSB, and the Cf fault now fails that
+    row (0.64 LSB at tt with the fault, 0.054 LSB without).
+- **Start-up run stopped at ff_hot.** From empty capacitors (``uic``) the start-up run at ff_hot
+  stopped with "Timestep too small" at 846 ns under gear and at 946 ns under trapezoidal
+  integration, each time about 1.2 ns after AMPS rose, while PA was rising. No node voltage there
+  was out of the rails or oscillating, no comparator output sat near the logic's threshold, and
+  ngspice named no node. At tt the same run took 11.6 Newton iterations a time point, against 4.2 in
+  the ramp slices: 5.2 up to 700 ns and about 14 after it. Resizing the phase driver's two nfets of
+  W = 6 um out of the kit's bin of 5 to 7 um (whose ff parameters at 85 C give a negative mobility
+  and Pclm, which ngspice's model check reports when it is not switched off) changed nothing at tt.
+  ``rshunt=1e12`` (1 Tohm from every node to ground, 1 pA at 1 V, far under the junction leakage of
+  any node) let the ff_hot run finish in 661 s with 4.2 iterations a time point and the same
+  conversions to valid codes (2), and the one at tt in 474 s instead of 1,213 s, also with 4.2 iterations a time point. It left a 5-conversion ramp slice at tt unchanged (1,957 time
+  points against 1,963, the same codes). Every configuration now carries it. The node that lacked a
+  DC path was not identified.
 - **Flash taps read at the wrong instant.** Read when PT falls, the flash tap pairs were 1.5 LSB off
   their values late in AMP. On that edge the fine comparators leave their taps and the coarse
   comparators move onto theirs. The fine thresholds are stored earlier, when PTRB opens the inner
