@@ -6,16 +6,12 @@ at 1.8 V. Eight switched-capacitor subtractors sample the input and their own su
 at the sampling instant, while the coarse flash decides, so the residue amplifier only waits for
 the select switch and gets 48 ns of the 100 ns period to settle.
 
-Every figure below comes from ``.ci/run`` on a clean clone at commit d0b7c8d, which ran
+Every figure below comes from ``.ci/run`` on a clean clone at commit 6aa7535, which ran
 ``signoff run`` on ``signoff/adc.toml`` and ``signoff/residue_path.toml``, unless it names another
 run. The residue path is its Magic extraction (capacitance only) in every bench that holds it, and
 the rest of the converter is the schematic with junction areas and estimated wire loads. Model
 figures come from the real-number model with parameters from those benches' block runs at the
-same corner. The residue path's configuration ended ``SIGNOFF PASS``. The converter's ended
-``SIGNOFF FAIL``: the start-up run at ff_hot and the logic's flow did not finish within their
-time-outs, and the RA's output offset bench read 7.52 mV at ss_cold against 7.5 mV before its
-offset store had converged (README, "Results"). Where a row below shows no figure of that run, the
-figure of the first circuit's run at 4862347 is given and says so.
+same corner. Both configurations ended ``SIGNOFF PASS`` (README, "Results").
 
 Performance
 -----------
@@ -49,7 +45,7 @@ Performance
      - schematic, extracted residue path
    * - total power at 10 MS/s
      - at most 8 mW
-     - 2.446 mW
+     - 2.448 mW
      - -
      - -
      - schematic, extracted residue path
@@ -57,25 +53,31 @@ Performance
      - at most 10
      - 2
      - 2
-     - not finished
+     - 2
      - schematic, extracted residue path
    * - residue error 40 ns after select
      - at most 10 mV
-     - 1.28 mV
-     - 0.49 mV
-     - 2.84 mV
+     - 1.29 mV
+     - 0.53 mV
+     - 2.82 mV
+     - extracted residue path
+   * - residue against 4 (vin - tap) at the fine strobe, ranges 0, 7 and 1 (the project's row)
+     - at most 0.25 LSB
+     - 0.060 LSB
+     - 0.041 LSB
+     - 0.077 LSB
      - extracted residue path
    * - RA differential phase margin
      - at least 60 deg
-     - 95.65 deg
-     - 115.47 deg
-     - 90.88 deg
+     - 95.68 deg
+     - 115.15 deg
+     - 90.87 deg
      - schematic
    * - RA common-mode phase margin
      - at least 60 deg
-     - 71.25 deg
+     - 71.37 deg
      - 74.22 deg
-     - 71.40 deg
+     - 71.41 deg
      - schematic
    * - OTA DC gain (design target)
      - at least 66 dB
@@ -87,25 +89,25 @@ Performance
      - at most 5 mV
      - 1.36 mV
      - 2.01 mV
-     - 1.64 mV
+     - 1.63 mV
      - schematic
    * - DNL, worst of 30 mismatch draws
      - at most 0.5 LSB
      - 0.372 LSB
-     - 0.404 LSB
+     - 0.373 LSB
      - 0.482 LSB
      - model
    * - INL, worst of 30 mismatch draws
      - at most 0.75 LSB
-     - 0.305 LSB
-     - 0.375 LSB
-     - 0.364 LSB
+     - 0.327 LSB
+     - 0.366 LSB
+     - 0.372 LSB
      - model
    * - SNDR, full-scale 3.0 MHz sine, worst of 30 draws
      - at least 40 dB
+     - 43.51 dB
      - 43.47 dB
-     - 43.46 dB
-     - 43.16 dB
+     - 43.17 dB
      - model
    * - model against transistors on the typical ramp
      - at most 1 LSB
@@ -121,23 +123,23 @@ Performance
      - RTL in Icarus
    * - logic's route violations after the stock OpenROAD flow
      - 0
-     - 0 (run at 4862347; not finished at d0b7c8d)
+     - 0
      - -
      - -
      - OpenROAD, sky130hd
    * - setup and hold slack, slow Liberty (ss, 1.60 V, -40 C), 5 % derate
      - at least 0 ns
-     - 0.060, 0.466 ns (run at 4862347; not finished at d0b7c8d)
+     - 0.060, 0.466 ns
      - -
      - -
      - OpenROAD, sky130hd
    * - setup and hold slack, fast Liberty (ff, 1.95 V, -40 C), 5 % derate
      - at least 0 ns
-     - 1.633, 0.098 ns (run at 4862347; not finished at d0b7c8d)
+     - 1.633, 0.098 ns
      - -
      - -
      - OpenROAD, sky130hd
-   * - logic power at 10 MS/s, self-test gated (added to the power row)
+   * - logic power at 10 MS/s, self-test gated, default activity (not in the power row)
      - none
      - 1.107 mW
      - -
@@ -145,7 +147,7 @@ Performance
      - OpenSTA on the routed logic
 
 ``make bootstrap`` in the same run (schematic) kept the bootstrap's main switch
-under its oxide limit at every corner (largest gate-source voltage 1.711 V at tt, 1.553 V at
+under its oxide limit at every corner (largest gate-source voltage 1.711 V at tt, 1.554 V at
 ss_cold and 1.851 V at ff_hot), and gave a third harmonic of -69.6, -57.9 and -83.4 dBc at 3 MHz
 through the bootstrap, bus and bus switches. The RA's output offset over 30 samples on the
 extraction (``make ra_offset`` at 0361c9a) was 0.90, 0.68 and 1.28 mV at tt, ss_cold and ff_hot. The OTA's DC gain at ff_hot is under its 66 dB design

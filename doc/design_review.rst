@@ -258,7 +258,7 @@ the corners and the layout.
    * - R24
      - The clean-clone CI took 417 core-minutes, an hour on a slower machine.
      - The CI aim, and the 120-minute limit of a landing on a 2-core machine.
-     - ``.ci/run`` prints its CPU time beside its wall time. The run at d0b7c8d took 5,981 s and 707 core-minutes, with the start-up run at ff_hot and the flow timed out, so the aim of 240 core-minutes and 45 minutes is not met and stays open (``signoff/pending``, ci_time).
+     - ``.ci/run`` prints its CPU time beside its wall time. The run at d0b7c8d took 5,981 s and 707 core-minutes, with the start-up run at ff_hot and the flow timed out. Trapezoidal integration (about 30 % fewer time points a slice), ``rshunt=1e12`` (start-up at tt in 4.2 instead of 11.6 Newton iterations a time point) and the Cf fault on the settling bench instead of the model brought the clean-clone run at 6aa7535 to 4,226 s and 477 core-minutes, with both configurations signed off. The aim of 240 core-minutes and 45 minutes is not met and stays open (``signoff/pending``, ci_time).
      - ``.ci/run`` (README, "Simulation time").
    * - R25
      - The logic's 1.107 mW comes from a default input activity, with the self-test's inputs moving.
@@ -269,7 +269,7 @@ the corners and the layout.
      - A mismatch ramp slice was stopped unread after 40 minutes.
      - A stall that CI could meet.
      - ``make mismatch`` runs five seeds, and every ramp slice prints its time points, rejected
-       points and Newton iterations beside its time (``scripts/ramp_slices.py``). The five seeds have not been run on the second revision, and stay open (``signoff/pending``, ramp_mismatch).
+       points and Newton iterations beside its time (``scripts/ramp_slices.py``). On the second revision every slice of the five seeds ran to its end: 1 LSB on each seed, mean code error within 0.03 LSB, every slice within 11,370 to 11,560 time points and 48,900 to 50,300 iterations (README, "Mismatch").
      - ``make mismatch``, outside CI.
    * - R27
      - The subtractor ladder's inner segments placed each tap pair at the mean over three corners

@@ -25,51 +25,42 @@ CLK (4 x fs) -> clock buffer -> logic -> phase driver        IBIAS -> bias -> OT
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of this repository at commit d0b7c8d (ngspice 45,
-gear integration, 2026-12-21), with an empty HOME, which ran `signoff run` on `signoff/adc.toml`
-and `signoff/residue_path.toml` side by side on 8 cores. The residue path is simulated as its Magic
-extraction (capacitance only) in every bench that holds it: ramp, ramp15, startup, settling,
-model and agreement. The rest of the converter is the schematic with junction areas and estimated
-wire loads, and the loop bench holds the residue amplifier's schematic cells. The model rows come
-from the real-number model with parameters from block runs at the same corner.
+The figures come from `.ci/run` on a clean clone of this repository at commit 6aa7535 (ngspice 45,
+trapezoidal integration with `rshunt=1e12`, 2026-12-22), with an empty HOME, which ran `signoff
+run` on `signoff/adc.toml` and `signoff/residue_path.toml` side by side on 8 cores. The residue path
+is simulated as its Magic extraction (capacitance only) in every bench that holds it: ramp, ramp15,
+startup, settling, model and agreement. The rest of the converter is the schematic with junction
+areas and estimated wire loads, and the loop bench holds the residue amplifier's schematic cells.
+The model rows come from the real-number model with parameters from block runs at the same corner.
 
-That run did not sign off. `signoff/residue_path.toml` ended `SIGNOFF PASS`. `signoff/adc.toml`
-ended `SIGNOFF FAIL` for three reasons, each dealt with in the commit after it, which was not run
-whole again before it was submitted:
-
-- The start-up run at ff_hot and the logic's flow did not finish within their time-outs (60 and 25
-  minutes), with about twenty ngspice runs sharing the 8 cores. `signoff/adc.toml` now doubles
-  every time-out (`patience = 2`).
-- The project's own row for the RA's output offset read 7.52 mV sigma at ss_cold against 7.5 mV.
-  From a cold start the offset store converges by about half each conversion at ss_cold on the
-  extraction, and the bench read the third conversion: one sample read -12.6 mV there and -0.58 mV
-  at the sixth. The bench now reads the fifth conversion, and it runs outside CI (`make
-  ra_offset`) to keep CI's time, so that row and its goal are not in `signoff/adc.toml` any more
-  (`signoff/pending`, ra_offset_goal). Reading the fifth conversion it gives 0.68 mV at ss_cold.
-- Its three planted faults were all caught (1,035 s).
+Both configurations ended `SIGNOFF PASS`: every row at every corner, the goals, and the four planted
+faults (the residue path's missing via, the logic's correction offset, the OTA's cascode bias and a
+Cf of 60 fF, now caught by the residue_error row). The run took 4,226 s and 477 core-minutes, over
+the 45 minutes and 240 core-minutes aimed at (`signoff/pending`, ci_time).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | ramp_typical, ramp_corners: ramp code error, 10 MS/s | <= 1 LSB | 1 LSB | 1 LSB | 1 LSB | schematic, extracted residue path |
 | ramp_15msps: ramp code error, 15 MS/s (stretch) | <= 1 LSB | 1 LSB | - | - | schematic, extracted residue path |
-| power: total power at 10 MS/s | <= 8 mW | 2.446 mW | - | - | schematic, extracted residue path |
-| startup: conversions after reset to valid codes | <= 10 | 2 | 2 | not finished | schematic, extracted residue path |
-| settling, settling_extracted: residue error 40 ns after select | <= 10 mV (goal 4 mV) | 1.28 mV | 0.49 mV | 2.84 mV | extracted residue path |
-| phase_margin: RA differential phase margin, ranges 3 and 1 | >= 60 deg | 95.65 deg | 115.47 deg | 90.88 deg | schematic |
-| cm_phase_margin: RA common-mode phase margin | >= 60 deg | 71.25 deg | 74.22 deg | 71.40 deg | schematic |
-| fine_offset_sigma: fine comparator offset sigma, 30 samples | <= 5 mV | 1.36 mV | 2.01 mV | 1.64 mV | schematic |
-| model_dnl: worst DNL over 30 mismatch draws | <= 0.5 LSB | 0.372 LSB | 0.404 LSB | 0.482 LSB | model |
-| model_inl: worst INL over 30 mismatch draws | <= 0.75 LSB | 0.305 LSB | 0.375 LSB | 0.364 LSB | model |
-| model_sndr: worst SNDR, full-scale 3.0 MHz sine | >= 40 dB (goal 41 dB) | 43.47 dB | 43.46 dB | 43.16 dB | model |
+| power: total power at 10 MS/s | <= 8 mW | 2.448 mW | - | - | schematic, extracted residue path |
+| startup: conversions after reset to valid codes | <= 10 | 2 | 2 | 2 | schematic, extracted residue path |
+| settling, settling_extracted: residue error 40 ns after select | <= 10 mV (goal 4 mV) | 1.29 mV | 0.53 mV | 2.82 mV | extracted residue path |
+| phase_margin: RA differential phase margin, ranges 3 and 1 | >= 60 deg | 95.68 deg | 115.15 deg | 90.87 deg | schematic |
+| cm_phase_margin: RA common-mode phase margin | >= 60 deg | 71.37 deg | 74.22 deg | 71.41 deg | schematic |
+| fine_offset_sigma: fine comparator offset sigma, 30 samples | <= 5 mV | 1.36 mV | 2.01 mV | 1.63 mV | schematic |
+| model_dnl: worst DNL over 30 mismatch draws | <= 0.5 LSB | 0.372 LSB | 0.373 LSB | 0.482 LSB | model |
+| model_inl: worst INL over 30 mismatch draws | <= 0.75 LSB | 0.327 LSB | 0.366 LSB | 0.372 LSB | model |
+| model_sndr: worst SNDR, full-scale 3.0 MHz sine | >= 40 dB (goal 41 dB) | 43.51 dB | 43.47 dB | 43.17 dB | model |
 | model_agreement: model against transistors on the typical ramp | <= 1 LSB | 1 LSB | - | - | model, schematic with extracted residue path |
 | phase_gaps (the project's): smallest break-before-make gap | >= 0.2 ns | 0.42 ns | 0.69 ns | 0.31 ns | schematic |
+| residue_error (the project's): residue against 4 (vin - tap), ranges 0, 7, 1 | <= 0.25 LSB | 0.060 LSB | 0.041 LSB | 0.077 LSB | extracted residue path |
 | logic_bench: logic testbench mismatches | 0 | 0 | - | - | RTL in Icarus |
 | logic_reset: unknown outputs after reset | 0 | 0 | - | - | RTL in Icarus |
-| flow rows: route violations, slack at the slow and fast Liberty | 0, >= 0 ns | not finished | - | - | stock OpenROAD flow |
+| flow rows: route violations, slack at the slow and fast Liberty | 0, >= 0 ns | 0; setup 0.060 and 1.633 ns, hold 0.466 and 0.098 ns | - | - | stock OpenROAD flow |
 
 The goals on the model's SNDR (at least 41 dB at every corner) and on the settling of the
-extraction (at most 4 mV) were met, and the goal on the RA's output offset missed at ss_cold
-(above). The extracted residue path's own configuration
+extraction (at most 4 mV) were met. The RA's output offset has no goal in CI (below). The
+extracted residue path's own configuration
 passed DRC (KLayout and Magic), LVS and its settling row at every corner, and caught its planted
 missing via.
 
@@ -79,10 +70,12 @@ Beside the rows:
   fifth conversion, run at 0361c9a): 0.90, 0.68 and 1.28 mV sigma at tt, ss_cold and ff_hot,
   against a goal of 7.5 mV. The first circuit
   had 27.4 mV at tt and 31.6 mV at ss_cold. The model bench's own 30 seeds, which settle from the
-  nominal state, give 0.85, 0.87 and 1.13 mV at tt, ss_cold and ff_hot.
+  nominal state, give 0.89, 0.73 and 1.17 mV at tt, ss_cold and ff_hot (run at 6aa7535). That
+  bench is not in CI, to keep CI's time, so the 7.5 mV goal does not gate yet (`signoff/pending`,
+  ra_offset_goal).
 - The worst transition shift that the ramp's codes prove (`transition_shift_lsb`) is 0.32 LSB at
-  tt, 0.28 LSB at ss_cold and 0.51 LSB at ff_hot, and 0.33 LSB at 15 MS/s, with 18, 19 and 26
-  codes one off (18 at 15 MS/s), against 6, 6 and 11 in the first circuit. The codes off sit
+  tt, 0.28 LSB at ss_cold and 0.51 LSB at ff_hot, and 0.33 LSB at 15 MS/s, with 18, 19 and 28
+  codes one off (19 at 15 MS/s), against 6, 6 and 11 in the first circuit. The codes off sit
   symmetrically at both ends of the ramp, as a gain error would. The ladders are now equal, so the
   references' drop in the bench's 20 ohm (about 0.4 % of the full scale) and the RA's gain of 3.97
   are no longer taken out by sized end segments; that this is the cause is not checked yet.
@@ -97,10 +90,10 @@ Beside the rows:
 - The OTA's DC gain is 65.9, 66.6 and 63.9 dB at tt, ss_cold and ff_hot (loop bench, schematic),
   and the loop's time constant 3.1, 2.3 and 3.3 ns.
 - `make bootstrap` in the same run (schematic) kept the bootstrap's gate under its oxide limit at
-  every corner (1.711, 1.553 and 1.851 V). Its bench gave a third harmonic at 3 MHz through the
+  every corner (1.711, 1.554 and 1.851 V). Its bench gave a third harmonic at 3 MHz through the
   bus and the bus switches of -69.6, -57.9 and -83.4 dBc at tt, ss_cold and ff_hot (target
   -55 dBc), and a bus time constant of 0.48, 0.57 and 0.42 ns.
-- The logic's own power from the flow (1.107 mW at tt from the run at 79c7b27, default activity,
+- The logic's own power from the flow (1.107 mW at tt in the same run, default activity,
   self-test gated) is not in the power row, which counts what runs as transistors.
 
 ![ramp at tt](doc/plots/ramp_tt.png)
@@ -174,7 +167,7 @@ own mismatch runs (30 ladder seeds, 10 comparator seeds of three comparators eac
 seeds), whose counts it prints. It then converts a slow ramp and a 3.0 MHz sine in 30 fixed-seed
 draws in Icarus. DNL, INL and SNDR are measured by `scripts/linearity.py`. The bench `agreement`
 simulates the typical ramp's slices itself and converts the same 100 sampled inputs with the model
-at its tt parameters: 1 code differs, by 1 LSB (run at d0b7c8d). `make model` runs the model at tt
+at its tt parameters: 1 code differs, by 1 LSB (run at 6aa7535). `make model` runs the model at tt
 and leaves its code files in `build/model`, and `make budget` runs each error source alone on those
 parameters.
 
@@ -196,9 +189,23 @@ derate. The logic draws 1.107 mW at tt with the self-test gated (OpenSTA, compar
 `make mismatch` runs the typical ramp with the extracted residue path over five fixed mismatch
 seeds (signoff's samples 1 to 5 of `benches/mismatch.toml`), two at a time, outside CI. Each slice
 prints its time points, rejected time points and Newton iterations beside its time, so that a slice
-that runs long is explained by counts. It has not been run on the second revision. On the first
-circuit (design of 4862347) seed 1 gave 1 LSB and seed 3 gave 2 LSB, with the whole transfer moved
-by the RA's offset, and seed 2's last slice was stopped unread. `signoff/pending` lists it.
+that runs long is explained by counts. It ran to the end of every slice on the second revision (the
+circuits of 6aa7535, trapezoidal integration without `rshunt`, 2026-12-22):
+
+| Seed | Worst code error | Codes one off | Mean code error (offset) | Worst transition shift | Power | Longest slice |
+|---|---|---|---|---|---|---|
+| 1 | 1 LSB | 20 | -0.02 LSB | 0.32 LSB | 2.423 mW | 747 s |
+| 2 | 1 LSB | 17 | -0.01 LSB | 0.20 LSB | 2.474 mW | 762 s |
+| 3 | 1 LSB | 17 | +0.01 LSB | 0.32 LSB | 2.405 mW | 1,059 s |
+| 4 | 1 LSB | 18 | 0.00 LSB | 0.32 LSB | 2.274 mW | 1,056 s |
+| 5 | 1 LSB | 21 | -0.03 LSB | 0.32 LSB | 2.416 mW | 748 s |
+
+The mean code error is the mean of code less ideal code over the 100 conversions, from the slices'
+code tables. The codes one off sit at both ends of the ramp on every seed, as on the nominal ramp.
+Every slice took 11,370 to 11,560 time points, 1,620 to 1,800 of them rejected, and 48,900 to 50,300
+Newton iterations. Seeds 3 and 4 ran about 40 % longer with the same counts, while five start-up
+runs of the converter shared the machine with them. On the first circuit (design of 4862347) seed 1
+gave 1 LSB and seed 3 gave 2 LSB, with the whole transfer moved by the RA's offset.
 
 ### Drawn residue path
 
@@ -226,15 +233,20 @@ sf crossing was not rerun).
 
 ### Simulation time
 
-In the run at d0b7c8d the four slices of each ramp took 1,901 to 2,012 s of wall time, with about
-16,600 time points, 3,500 of them rejected, and 69,000 Newton iterations each, while about twenty
-ngspice runs shared the 8 cores. `signoff run` on `signoff/adc.toml` spent 4,767 s on its rows and
-1,035 s on its planted faults, all three of which it caught. The start-up run took 3,591 s at tt
-and 1,294 s at ss_cold, and the one at ff_hot was stopped at 60 minutes. The whole `.ci/run` took
-5,981 s of wall time and 42,408 s of CPU time (707 core-minutes). That run is far over the 45 minutes aimed
-at: the agreement bench now simulates its own four slices, the offset row runs 30 samples at every
-corner, and the model's sigmas come from 30 seeds each. The time of a clean-clone run of the
-submitted commit, which drops the RA offset bench from CI, is not known yet. `signoff/pending` lists it (ci_time).
+In the clean-clone run at 6aa7535 the four slices of each ramp took 1,513 to 1,663 s of wall time,
+with about 11,400 time points, 1,750 to 2,070 of them rejected, and 48,500 to 51,600 Newton
+iterations each (15 MS/s: 10,450 points and 46,000 iterations), while about twenty ngspice runs
+shared the 8 cores. The start-up runs took 1,034, 1,105 and 1,040 s at tt, ss_cold and ff_hot, and
+the agreement's slices 1,011 s. `signoff run` on `signoff/adc.toml` spent 3,536 s on its rows and
+463 s on its planted faults. The whole `.ci/run` took 4,226 s of wall time and 28,630 s of CPU time
+(477 core-minutes), against 5,981 s and 707 core-minutes at d0b7c8d. The saving comes from
+trapezoidal integration (about 30 % fewer time points than gear: 11,400 against 16,600 a slice),
+`rshunt`, with which the start-up run at tt takes 4.2 Newton iterations a time point instead of 11.6
+and the one at ff_hot finishes, and the Cf fault, which now reruns the settling bench instead of the
+model at every corner (`doc/design_notes.rst`). The run is still over the 45 minutes and 240
+core-minutes aimed at: the agreement bench starts only after the model rows, 34 minutes into the
+run, and runs its own four slices of the typical ramp; the model bench took 1,927 s
+of CPU at ff_hot in a run of its own. `signoff/pending` lists it (ci_time).
 
 ## Set-up on a fresh machine
 
