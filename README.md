@@ -137,21 +137,36 @@ mismatch) on the same sampled inputs, and the tracking lag of the sampling bus a
 | ss_cold | 44.16 dB | 44.11 dB | 44.21 dB | 0.40 ns | 1.71 ns | 2 LSB | 17 minutes |
 | ff_hot | 44.11 dB | 44.12 dB | 43.98 dB | 0.35 ns | 0.71 ns | 1 LSB | 12 minutes |
 
-These runs (`signoff sim benches/sine.toml sine --schematic` on the work tree of d0b7c8d) used the
-residue path's schematic, because its layout was being redrawn. `make sine` itself simulates the
-extraction, and has not been run on it yet. The same target on the first circuit (commit 76dbada,
+These runs (`signoff sim benches/sine.toml sine --schematic` on the work tree of d0b7c8d, gear
+integration) used the residue path's schematic, because its layout was being redrawn.
+
+`make sine` on the extracted residue path (the circuits of b18f0b0, trapezoidal integration with
+`rshunt=1e12`, the three corners side by side, 2026-12-22) loses more:
+
+| Corner | Codes | Ideal quantizer | Model | Bus lag | Code lag | Worst code error | Wall time |
+|---|---|---|---|---|---|---|---|
+| tt | 42.71 dB | 44.22 dB | 44.15 dB | 0.53 ns | 1.15 ns | 1 LSB | 14 minutes |
+| ss_cold | 42.48 dB | 44.15 dB | 44.20 dB | 0.56 ns | 2.03 ns | 3 LSB | 14 minutes |
+| ff_hot | 42.34 dB | 44.15 dB | 43.50 dB | 0.48 ns | 0.85 ns | 1 LSB | 14 minutes |
+
+The codes sit 1.2 to 1.7 dB under the model at every corner, so the model is not within 1 dB of
+the transistors on the extraction, and the transistors stay over the 41.5 dB aimed at. Where the
+extra loss comes from (the extraction, or the change of integration method from the schematic
+runs above) is not settled yet. The same target on the first circuit (commit 76dbada,
 extracted residue path) gave 44.22, 39.81 and 43.66 dB against an ideal 44.17, 43.97 and 44.22 dB
 and a model 43.88, 44.01 and 44.03 dB, with bus lags of 0.38, 0.46 and 0.31 ns and code lags of
 1.21, 2.28 and 0.88 ns.
 
 Over-range inputs of +-0.62, +-0.75 and +-0.9 V, each followed by an in-range input at a code
 centre, gave all 12 codes right at tt and at ss_cold on the second revision (`make sine`'s
-over-range bench, the residue path as schematic, run at d0b7c8d), as on the first circuit.
+over-range bench, the residue path as schematic, run at d0b7c8d), as on the first circuit. On the
+extraction (the same run as the table above) all 12 were right at tt; at ss_cold the in-range input
+of -4.69 mV after -900 mV gave code 65 against 63, and the other 11 were right.
 
 The first circuit lost 4.2 dB at ss_cold against the ideal quantizer, with 20 of 64 codes one off
 after its 2.28 ns lag was removed (0.46 LSB rms of error that looked like noise). The second
-revision does not show it: the transistors sit within 0.4 dB of the ideal quantizer and of the
-model at every corner. A constant lag of the codes (0.7 to 1.7 ns) is no error, because it only
+revision with the schematic residue path does not show it: there the transistors sit within 0.4 dB
+of the ideal quantizer and of the model at every corner. A constant lag of the codes (0.7 to 1.7 ns) is no error, because it only
 moves the sampling instant, and it comes mostly from the inner-node switch in series with Cs (about
 3.7 kohm at ss_cold, 0.87 ns of the charge's time constant). The bus itself lags by 0.35 to 0.40 ns.
 
