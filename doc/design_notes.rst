@@ -419,6 +419,13 @@ Second revision
   conversions to valid codes (2), and the one at tt in 474 s instead of 1,213 s, also with 4.2 iterations a time point. It left a 5-conversion ramp slice at tt unchanged (1,957 time
   points against 1,963, the same codes). Every configuration now carries it. The node that lacked a
   DC path was not identified.
+- **Sine on the extraction 1.2 to 1.7 dB under the model.** ``make sine`` on the extracted residue
+  path gave 42.71, 42.48 and 42.34 dB at tt, ss_cold and ff_hot, against a model of 44.15, 44.20
+  and 43.50 dB and an ideal quantizer near 44.2 dB, with 3 LSB of worst code error at ss_cold. At
+  ss_cold the extraction under gear integration gave 42.68 dB, and the schematic residue path under
+  trapezoidal integration 44.16 dB, so the loss comes with the layout. The bus lag rose from 0.38
+  to 0.56 ns there. The model's block runs use the same extraction and do not show it, so the cause
+  is dynamic and not found yet.
 - **Flash taps read at the wrong instant.** Read when PT falls, the flash tap pairs were 1.5 LSB off
   their values late in AMP. On that edge the fine comparators leave their taps and the coarse
   comparators move onto theirs. The fine thresholds are stored earlier, when PTRB opens the inner

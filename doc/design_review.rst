@@ -247,14 +247,14 @@ the corners and the layout.
      - model_sndr was met on a model that was 1.5 to 2.8 dB optimistic.
      - ``make sine`` converts a coherent 2.97 MHz full-scale sine in four slices of 16 conversions
        at every corner and prints the codes' SINAD beside an ideal quantizer's and the model's on
-       the same sampled inputs, and the tracking lag. On the second revision (residue path as schematic, work tree of d0b7c8d) the codes gave 43.91, 44.16 and 44.11 dB at tt, ss_cold and ff_hot, the ideal quantizer 44.26, 44.11 and 44.12 dB and the model 44.22, 44.21 and 43.98 dB, with bus lags of 0.35 to 0.40 ns. The first circuit had lost 4.2 dB at ss_cold in the same target. ``make sine`` on the extraction is not run yet.
+       the same sampled inputs, and the tracking lag. On the second revision (residue path as schematic, work tree of d0b7c8d) the codes gave 43.91, 44.16 and 44.11 dB at tt, ss_cold and ff_hot, the ideal quantizer 44.26, 44.11 and 44.12 dB and the model 44.22, 44.21 and 43.98 dB, with bus lags of 0.35 to 0.40 ns. The first circuit had lost 4.2 dB at ss_cold in the same target. On the extracted residue path (circuits of b18f0b0, trapezoidal integration with ``rshunt``) the codes gave 42.71, 42.48 and 42.34 dB against a model of 44.15, 44.20 and 43.50 dB: the model is 1.2 to 1.7 dB above the transistors, not within the 1 dB asked for, and this stays open (``signoff/pending``, sine_model_agreement).
      - ``make sine``, outside CI (README, "Sine on the transistors").
    * - R23
      - Over-range inputs between in-range inputs (found sound).
      - None.
      - None needed.
      - ``make sine`` also runs +-0.62, +-0.75 and +-0.9 V each followed by an in-range input at tt
-       and ss_cold: all 12 codes right at both corners on the second revision (residue path as schematic).
+       and ss_cold: all 12 codes right at both corners on the second revision (residue path as schematic). On the extraction all 12 were right at tt, and at ss_cold the in-range input of -4.69 mV after -900 mV gave code 65 against 63.
    * - R24
      - The clean-clone CI took 417 core-minutes, an hour on a slower machine.
      - The CI aim, and the 120-minute limit of a landing on a 2-core machine.

@@ -150,9 +150,13 @@ integration) used the residue path's schematic, because its layout was being red
 | ff_hot | 42.34 dB | 44.15 dB | 43.50 dB | 0.48 ns | 0.85 ns | 1 LSB | 14 minutes |
 
 The codes sit 1.2 to 1.7 dB under the model at every corner, so the model is not within 1 dB of
-the transistors on the extraction, and the transistors stay over the 41.5 dB aimed at. Where the
-extra loss comes from (the extraction, or the change of integration method from the schematic
-runs above) is not settled yet. The same target on the first circuit (commit 76dbada,
+the transistors on the extraction, and the transistors stay over the 41.5 dB aimed at. The loss
+comes with the extraction, not with the integration method: at ss_cold the extraction under gear
+integration gave 42.68 dB (3 LSB worst), and the schematic residue path under trapezoidal
+integration with `rshunt` gave 44.16 dB against an ideal 44.11 dB and a model 44.01 dB, with a bus
+lag of 0.38 ns against 0.56 ns on the extraction (`signoff sim benches/sine.toml sine --corner
+ss_cold`, with and without `--schematic`, work tree of c9c5956). What in the layout costs it is not
+found yet; the model, whose block runs use the same extraction, does not see it. The same target on the first circuit (commit 76dbada,
 extracted residue path) gave 44.22, 39.81 and 43.66 dB against an ideal 44.17, 43.97 and 44.22 dB
 and a model 43.88, 44.01 and 44.03 dB, with bus lags of 0.38, 0.46 and 0.31 ns and code lags of
 1.21, 2.28 and 0.88 ns.
