@@ -269,7 +269,7 @@ of CPU at ff_hot in a run of its own. `signoff/pending` lists it (ci_time).
 
 ## Set-up on a fresh machine
 
-The typical-corner ramp of the whole converter (four slices of about 15 minutes of one core each):
+The typical-corner ramp of the whole converter (four slices side by side, about 12 minutes each in `make mismatch` on the circuits of 6aa7535):
 
     make ramp
 
