@@ -425,7 +425,10 @@ Second revision
   ss_cold the extraction under gear integration gave 42.68 dB, and the schematic residue path under
   trapezoidal integration 44.16 dB, so the loss comes with the layout. The bus lag rose from 0.38
   to 0.56 ns there. The model's block runs use the same extraction and do not show it, so the cause
-  is dynamic and not found yet.
+  is dynamic and not found yet. At ss_cold the largest errors (2 and 3 LSB) fall on the samples
+  where the input moves fastest, near mid-scale, with the sign of the slope (codes under the ideal
+  while the input rises, over it while it falls), which points at the timing of the sampled charge
+  rather than at a static error.
 - **Flash taps read at the wrong instant.** Read when PT falls, the flash tap pairs were 1.5 LSB off
   their values late in AMP. On that edge the fine comparators leave their taps and the coarse
   comparators move onto theirs. The fine thresholds are stored earlier, when PTRB opens the inner
