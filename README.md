@@ -80,13 +80,15 @@ Beside the rows:
   references' drop in the bench's 20 ohm (about 0.4 % of the full scale) and the RA's gain of 3.97
   are no longer taken out by sized end segments; that this is the cause is not checked yet.
 - On the extraction the model's range offsets step by 6.5 mV at tt and 8.8 mV at ff_hot at the RA
-  output between ranges 3 and 4, where the subtractors' P plates move from the lower taps to the
+  output between ranges 3 and 4 (the model's block runs of the second revision before 6aa7535,
+  under gear integration; not read again in the run at 6aa7535), where the subtractors' P plates move from the lower taps to the
   upper ones. It sets the worst DNL, 0.48 LSB at ff_hot. The schematic shows no step, so it comes
   from the layout, but where in the layout is not found yet.
-- The settling bench's residue errors in ranges 0, 7 and 1 at the fine strobe are within 0.08 LSB
-  on the extraction at every corner. The flash tap pairs at the fine comparators' release are
-  within 0.097 LSB of their share of the reference, and the subtractor tap pairs at the fine strobe
-  within 0.0002 LSB of their values late in AMP. The inner nodes stay between 0.015 and 1.13 V.
+- In the run at 6aa7535 the settling bench (extracted residue path) gave residue errors in ranges
+  0, 7 and 1 at the fine strobe within 0.08 LSB at every corner (the residue_error row). The flash
+  tap pairs at the fine comparators' release were within 0.095 LSB of their share of the
+  reference, and the subtractor tap pairs at the fine strobe within 0.00011 LSB of their values
+  late in AMP. The inner nodes stayed between 0.015 and 1.127 V.
 - The OTA's DC gain is 65.9, 66.6 and 63.9 dB at tt, ss_cold and ff_hot (loop bench, schematic),
   and the loop's time constant 3.1, 2.3 and 3.3 ns.
 - `make bootstrap` in the same run (schematic) kept the bootstrap's gate under its oxide limit at
