@@ -483,13 +483,19 @@ propagation of that activity is likely pessimistic.
 Open items
 ----------
 
-Every row is met. Two things stay open, and the second is listed in ``signoff/pending``:
+Every row of both configurations is met. What stays open is listed in ``signoff/pending``, an item
+each:
 
-- The SNDR at ss_cold meets 40 dB by 0.14 dB. Its worst draw carries -1.77 LSB of converter offset
-  from the RA's offset, and sizing cannot lower that offset: a larger input pair raises the noise
-  gain as fast as it lowers its own mismatch, and the regular-Vt PMOS leaves the tail no headroom
-  at 1.62 V (design notes). An RA whose offset is cancelled (inner nodes sampled against the OTA's
-  own virtual ground) is the change that would give margin.
-- The typical ramp over three mismatch seeds (``make mismatch``) gave 1 LSB on seed 1 and 2 LSB on
-  seed 3, where 97 of the 100 codes read one off because the RA's offset shifts the whole
-  transfer; seed 2's last slice was still running after 40 minutes and is not read.
+- The comparator, the ladders and the bootstrap are not drawn yet, so they are simulated as
+  schematics with estimated wire loads and the comparator's locked offset row on the extraction has
+  no configuration to judge it.
+- The logic's power (1.107 mW at tt from the flow) comes from OpenSTA's default input activity, not
+  from the activity of a real run with the self-test's inputs held still.
+- The RA's output offset sigma is not a row or goal of the sign-off, to keep CI's time: ``make
+  ra_offset`` gave 0.90, 0.68 and 1.28 mV at tt, ss_cold and ff_hot at commit 0361c9a, against
+  7.5 mV.
+- The clean-clone CI at 6aa7535 took 4,226 s and 477 core-minutes, over the 45 minutes and 240
+  core-minutes aimed at.
+- ``make sine`` on the extracted residue path (circuits of b18f0b0) gave 42.71, 42.48 and
+  42.34 dB SINAD at tt, ss_cold and ff_hot, 1.2 to 1.7 dB below the model rather than within
+  1 dB; the loss comes with the extraction, by a cause not found yet.

@@ -309,7 +309,7 @@ CI: `make mismatch` (the ramp over five mismatch seeds), `make crossed` (the cro
 | CLK | input | 4 x fs (40 MHz at 10 MS/s), both edges used |
 | RST_N | input | synchronous reset, active low |
 | D[6:0] | output | offset binary, 0 at -600 mV |
-| DVALID | output | high from the first complete conversion after reset |
+| DVALID | output | rises with the first complete conversion after reset, before the codes are valid: discard the codes of the first 2 conversions after reset (the startup row) |
 
 The output code is D = 16 j + F - 8, clipped to 0..127, with j the coarse ones count and F the fine
 ones count. A sample taken at the falling edge of TRACK (25 ns into a conversion) appears on D at
